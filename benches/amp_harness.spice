@@ -1,0 +1,34 @@
+* whole-amplifier harness
+
+* battery-derived rail through 20 mOhm, ramped from zero
+vbat bat 0 pwl(0 0 10u {vdd})
+rbat bat vdd 20m
+vlogic logic 0 pwl(0 0 {t_dvdd} 0 {t_dvdd + 5u} {dvdd})
+rlogic logic dvdd 1
+
+* reference current and clock through real source impedances
+iiref bat iref_src 10u
+riref iref_src iref 1k
+vclk clk_src 0 pulse(0 {dvdd} 100n 5n 5n 1245n 2500n)
+rclk clk_src clk 100
+
+* enables from the dvdd domain, 5 ns edges, through 1 kOhm
+ebias en_bias_src 0 vol='v(dvdd) * min(max((time - t_bias) / 5n, 0), 1)'
+eswitch en_switch_src 0 vol='v(dvdd) * min(max((time - t_loop) / 5n, 0), 1)'
+eloop en_loop_src 0 vol='v(dvdd) * min(max((time - t_loop) / 5n, 0), 1)'
+emute unmute_src 0 vol='v(dvdd) * min(max((time - t_unmute) / 5n, 0), 1)'
+rbias en_bias_src en_bias 1k
+rswitch en_switch_src en_switch 1k
+rloop en_loop_src en_loop 1k
+rmute unmute_src unmute 1k
+
+* input source referenced to vcm, 100 ohm each side
+rsrcp srcp inp 100
+rsrcn srcn inn 100
+
+* speaker
+rspeaker outp spk 8
+lspeaker spk outn 40u
+
+xamp inp inn outp outn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd 0 clusterd_amp
+czc zc 0 50f

@@ -1,0 +1,54 @@
+* clusterd analog top
+
+.subckt clusterd_amp inp inn outp outn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd vss
+
+* hold everything off until dvdd and iref are present
+xgood iref good dvdd vdd vss supply_good
+
+* controls into the vdd domain
+xshift_clk clk good clk_hv dvdd vdd vss level_shifter
+xshift_bias en_bias good en_bias_hv dvdd vdd vss level_shifter
+xshift_switch en_switch good en_switch_hv dvdd vdd vss level_shifter
+xshift_loop en_loop good en_loop_hv dvdd vdd vss level_shifter
+xshift_mute unmute good unmute_hv dvdd vdd vss level_shifter
+
+* bias, vcm_ref and the vcm pin
+xbias iref en_bias_hv vcm_ref ib_ota1 ib_ota2 ib_cmpa ib_cmpb ib_car ib_vcmb ib_zc vdd vss bias
+xvcm vcm_ref vcm ib_vcmb vdd vss vcm_buffer
+
+* loop filter
+* The bridge outputs return crossed (outn to side a), because the modulator
+* below drives outp from the comparator that sees int2n.
+xint1 inp inn outn outp int1p int1n vcm vcm_ref unmute_hv en_loop_hv ib_ota1 vdd vss integrator1
+xint2 int1p int1n int2p int2n vcm_ref en_loop_hv ib_ota2 vdd vss integrator2
+
+* modulator core
+xmod clk_hv int2p int2n cmpa cmpb vcm_ref ib_car ib_cmpa ib_cmpb vdd vss modulator
+
+* power stage
+xdrive_p cmpb en_switch_hv gpp gnp vdd vss gate_driver
+xbridge_p gpp gnp outp vdd vss bridge_half
+xdrive_n cmpa en_switch_hv gpn gnn vdd vss gate_driver
+xbridge_n gpn gnn outn vdd vss bridge_half
+
+* input zero crossing for the sequencer
+xzero inp inn zc ib_zc dvdd vdd vss zero_cross
+
+* estimated wire loads
+cw_good good vss 100f
+cw_clk clk_hv vss 150f
+cw_en en_switch_hv vss 200f
+cw_loop en_loop_hv vss 200f
+cw_mute unmute_hv vss 100f
+cw_vcm_ref vcm_ref vss 200f
+cw_int1p int1p vss 100f
+cw_int1n int1n vss 100f
+cw_cmpa cmpa vss 50f
+cw_cmpb cmpb vss 50f
+cw_gpp gpp vss 300f
+cw_gnp gnp vss 300f
+cw_gpn gpn vss 300f
+cw_gnn gnn vss 300f
+cw_outp outp vss 1p
+cw_outn outn vss 1p
+.ends
