@@ -1,8 +1,10 @@
 * whole-amplifier harness
 
-* battery-derived rail through 20 mOhm, ramped from zero
+* battery-derived rail through 20 mOhm, ramped from zero, 1 uF at the pins
 vbat bat 0 pwl(0 0 10u {vdd})
 rbat bat vdd 20m
+cdecouple vdd decouple 1u
+rdecouple decouple 0 10m
 vlogic logic 0 pwl(0 0 {t_dvdd} 0 {t_dvdd + 5u} {dvdd})
 rlogic logic dvdd 1
 
