@@ -8,7 +8,7 @@ CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator 
          gate_driver bridge_half zero_cross mute_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist clean
+.PHONY: all netlist amp test power-up plot clean
 
 all: netlist
 
@@ -32,6 +32,32 @@ block-%: netlist
 	  echo "== $* at $$corner" | tee -a results/blocks/$*.txt; \
 	  signoff sim $(CONFIG) $* --corner $$corner 2>&1 | tee -a results/blocks/$*.txt || true; \
 	done
+
+# Run the whole amplifier at typical and print its figures
+amp: netlist
+	@for bench in loop efficiency idle; do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# Sign off every configuration and list what is still open
+test: netlist
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Record the power-up run with dvdd 50 us after vdd
+power-up: netlist
+	@mkdir -p results
+	signoff sim $(CONFIG) power_up --corner tt 2>&1 | tee results/power_up_tt.txt
+
+# Plot two switching periods at tt
+plot: netlist
+	signoff sim $(CONFIG) waves --corner tt
+	python3 scripts/plot_waves.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before circuit design by reviewers who had only the
+specification and the plan, and a second review of the plan added cases 10 to
+12. Each row gives the failing case, its severity, what changed and the run
+that now covers it. Rows whose part is not built yet are also listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An unbuffered vcm divider (125 kOhm) takes the bridge's in-phase square
+       wave back through Rfb and Rin, so vcm carries 0.2 to 0.4 Vpp. Through the
+       CMFB references this moves both comparator inputs against the carrier and
+       can close an unstable common-mode loop.
+     - blocks the specification
+     - CMFB references and the carrier centre use the filtered vcm_ref. The vcm
+       pin and the mute return come from vcm_buffer (under 600 ohm to 400 kHz).
+       The carrier is on each comparator's non-inverting input.
+     - ``stability`` bench (vcm_buffer_pm_deg); ``loop`` bench prints
+       vcm_ripple_mvpp
+   * - 2
+     - Dead-time error in filterless BD is a square wave of 2 td fsw vdd whose
+       harmonics fall as 1/n while the loop gain falls as 1/f2. With a 60 kHz
+       crossover the THD reaches 0.11 % at ss_hot with 10 ns.
+     - blocks the specification
+     - Crossover near 100 kHz with the zero near 30 kHz, and gate-sensing
+       non-overlap for 2 to 6 ns of dead time at every corner.
+     - ``dead_time`` block bench at every corner (make block-dead_time); the
+       model's THD+N row is not built yet
+   * - 3
+     - With dvdd absent while vdd ramps, the level shifters settle by mismatch
+       and one bridge half can sit high with the other low, putting up to 3.3 W
+       of DC into the speaker.
+     - blocks the specification
+     - supply_good, in the vdd domain, holds every level-shifter output low
+       until dvdd and the bias reference are present.
+     - ``power_up`` bench, make power-up (tt, recorded in results/)
+   * - 4
+     - A hard mute on a clock edge steps the output by up to 2 V at the peak of
+       a full-scale tone.
+     - blocks the specification
+     - zero_cross reports input crossings so that unmute changes at a crossing.
+     - zero_cross is built; the sequencer and its mid-tone run are not built
+       yet
+   * - 5
+     - Switching with the integrators held in reset leaves the loop open, so
+       the speaker first takes the integrators' offsets times the PWM gain.
+     - costs margin
+     - The reset is en_loop, raised on the same clock edge as en_switch with
+       the input still muted.
+     - the whole-amplifier benches raise en_switch and en_loop together; the
+       recorded enable run needs the sequencer, not built yet
+   * - 6
+     - ota2 in unity feedback sees a feedback pole from R2 parallel Rz against
+       its input capacitance, leaving 23 to 30 deg of phase margin.
+     - likely to miss a row
+     - Cf bypasses Rz with Rz Cf at least R2 Cin, and ota2 has a small input
+       pair.
+     - ``stability`` bench (int2_pm_deg) at every corner
+   * - 7
+     - Three 25 us levels in 100 us cannot settle (17 % overshoot, 38 us to
+       0.5 % at ss_hot), so the gain reads 6 to 12 % high.
+     - likely to miss a row
+     - Two levels, each averaged from at least 25 us after its step.
+     - ``loop`` bench (gain_vv) at every corner
+   * - 8
+     - A 200 um2 input pair alone uses the 4 mV offset budget of ota1.
+     - costs margin
+     - ota1 input devices of at least 400 um2 and NMOS loads of at least
+       200 um2, output budget 15 mV.
+     - ``offset`` bench, 30 samples at tt
+   * - 9
+     - The plan claimed that both pulse centres stay on the carrier peaks. The
+       integrator ripple shifts each crossing by a signal-dependent amount
+       (about 34 ns at 2 V DC).
+     - wrong claim
+     - The design keeps two comparators and measures the remaining phase
+       error instead of claiming it away.
+     - the model is not built yet
+   * - 10
+     - The sequencer sees neither vdd nor the bias. With dvdd, clk and en up
+       and vdd at 0 V it steps through its states, times out and unmutes, and
+       a late or dipping vdd then releases every control at once.
+     - blocks the specification
+     - supply_good must also report at dvdd level, low while vdd is absent or
+       low, and the sequencer must stay in its off state while it is low.
+     - not built yet (sequencer), listed
+   * - 11
+     - Disable waits for a zero crossing with no timeout, so a silent or DC
+       input never shuts the amplifier down.
+     - blocks the specification
+     - Every zero-crossing wait (unmute, disable, mute request) ends at the
+       10 ms timeout, and a mute request drops only unmute.
+     - not built yet (sequencer), listed with the rule
+   * - 12
+     - With matched halves the model has no supply-to-differential path, so
+       its PSRR passes by symmetry while ota1's offset can move with the
+       supply by enough to miss 65 dB.
+     - likely to miss a row
+     - A fixed-seed mismatch bench of ota1 with its resistor network and a
+       tracking vcm must measure the supply-to-differential conversion, and
+       the model must use its 3 sigma value.
+     - not built yet (model), listed
+
+The longest CI run is the 1 ms tone, which must start first. The 30 offset
+samples are whole-amplifier runs of 75 us each.
