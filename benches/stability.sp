@@ -49,10 +49,15 @@ it2n 0 y2n dc 0 ac {-0.5*i2}
 ccmpp y2p vss 0.3p
 ccmpn y2n vss 0.3p
 
-* ---------------------------------------------------------------------------
-* vcm buffer loop
-* Add the vcm buffer with its load and probe here, and its analysis at the end of the control block.
-* ---------------------------------------------------------------------------
+* Drive the vcm buffer's reference the same way, T = v(vcmb)/(v(vcm_ref3) - v(vcmb))
+* Its load is the two input resistors through the source and 2 pF of pin wiring.
+.param cm3=0
+vref3 vcm_ref3 0 dc {vdd/2} ac {cm3}
+iib3 vdd ib3 10u
+xvcmb vcm_ref3 vcmb ib3 vdd vss vcm_buffer
+rvcmb_load vcmb vcmb_sum 25k
+vvcmb_sum vcmb_sum 0 {vdd/2}
+cvcmb_wire vcmb vss 2p
 
 .control
 set num_threads=1
@@ -173,9 +178,26 @@ echo "int1_cm_ugf_mhz = $&int1_cm_ugf_mhz"
 echo "int2_cm_pm_deg = $&int2_cm_pm_deg"
 echo "int2_cm_ugf_mhz = $&int2_cm_ugf_mhz"
 
-* ---------------------------------------------------------------------------
-* vcm buffer loop: its analysis goes here and prints vcm_buffer_pm_deg
-* ---------------------------------------------------------------------------
+* Inject into the vcm buffer's reference
+save v(vcm_ref3) v(vcmb)
+alterparam cm3=1
+reset
+ac dec 20 100 1e9
+let t = v(vcmb)/(v(vcm_ref3) - v(vcmb))
+let t5db = db(t)
+let t5ph = 180/pi*cph(t)
+let ugf5 = -1
+meas ac ugf5 when t5db=0
+let ph5 = 999
+meas ac ph5 find t5ph when t5db=0
+if ugf5 < 0
+  echo "stability: vcm buffer loop gain never crosses 0 dB"
+end
+let pm5 = 180 + ph5
+let pm5 = pm5 - 360*floor((pm5 + 180)/360)
+let vcm_buffer_ugf_mhz = ugf5/1e6
+echo "vcm_buffer_pm_deg = $&pm5"
+echo "vcm_buffer_ugf_mhz = $&vcm_buffer_ugf_mhz"
 .endc
 
 .end
