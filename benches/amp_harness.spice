@@ -1,11 +1,19 @@
 * whole-amplifier harness
 
+.include $ROOT/spice/integrator1.spice
+.include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/modulator.spice
+.include $ROOT/spice/clusterd_amp.spice
+
+* sparse solver for the transient runs
+.option klu
+
 * battery-derived rail through 20 mOhm, ramped from zero, 1 uF at the pins
 vbat bat 0 pwl(0 0 10u {vdd})
 rbat bat vdd 20m
 cdecouple vdd decouple 1u
 rdecouple decouple 0 10m
-vlogic logic 0 pwl(0 0 {t_dvdd} 0 {t_dvdd + 5u} {dvdd})
+vlogic logic 0 pwl(0 0 {t_dvdd + 10n} 0 {t_dvdd + 5u} {dvdd})
 rlogic logic dvdd 1
 
 * reference current and clock through real source impedances

@@ -1,6 +1,5 @@
 clusterd efficiency at 2 V DC across the load
-.param t_dvdd=0 t_bias=12u t_loop=20u t_unmute=25u
-.include $ROOT/spice/clusterd_amp.spice
+.param t_dvdd=0 t_bias=10u t_loop=30u t_unmute=35u
 .include $ROOT/benches/amp_harness.spice
 
 * 0.5 V differential DC input
@@ -10,14 +9,15 @@ vsrcn srcn vcm -0.25
 .control
 set num_threads=1
 save outp outn spk vdd dvdd vbat#branch vlogic#branch
-tran 2n 90u 0 2n
+tran 5n 90u 0 20n
 
 * load power against the power drawn from both rails, whole periods
 let pload = (v(outp) - v(outn)) * (v(outp) - v(spk)) / 8
 let psupply = -v(vdd) * vbat#branch - v(dvdd) * vlogic#branch
-meas tran load_w avg pload from=60u to=87.5u
-meas tran supply_w avg psupply from=60u to=87.5u
-meas tran vload avg v(outp,outn) from=60u to=87.5u
+meas tran load_w avg pload from=62.5u to=87.5u
+meas tran supply_w avg psupply from=62.5u to=87.5u
+let vdiff = v(outp) - v(outn)
+meas tran vload avg vdiff from=62.5u to=87.5u
 let efficiency = 100 * load_w / supply_w
 let load_mw = load_w * 1e3
 echo "efficiency_pct = $&efficiency"

@@ -1,7 +1,6 @@
 clusterd power-up with dvdd 50 us late
 * every enable follows dvdd, the worst order for the level shifters
 .param t_dvdd=50u t_bias=0 t_loop=0 t_unmute=0
-.include $ROOT/spice/clusterd_amp.spice
 .include $ROOT/benches/amp_harness.spice
 
 vsrcp srcp vcm 0
@@ -10,7 +9,7 @@ vsrcn srcn vcm 0
 .control
 set num_threads=1
 save outp outn vdd dvdd
-tran 5n 70u 0 5n
+tran 5n 70u 0 20n
 
 * both outputs must stay at vss until dvdd arrives
 meas tran outp_max max v(outp) from=0 to=50u

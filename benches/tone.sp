@@ -1,6 +1,5 @@
 clusterd 1 kHz output power
-.param t_dvdd=0 t_bias=12u t_loop=20u t_unmute=25u
-.include $ROOT/spice/clusterd_amp.spice
+.param t_dvdd=0 t_bias=10u t_loop=30u t_unmute=35u
 .include $ROOT/benches/amp_harness.spice
 
 * 0.5 V peak differential at 1 kHz
@@ -10,7 +9,7 @@ vsrcn srcn vcm sin(0 -0.25 1k)
 .control
 set num_threads=1
 save outp spk outn
-tran 5n 1.1m 0 5n
+tran 5n 1.1m 0 20n
 
 * 1 kHz component of the speaker current over one whole period
 let iload = (v(outp) - v(spk)) / 8

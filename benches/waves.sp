@@ -1,6 +1,5 @@
 clusterd modulator waveforms
-.param t_dvdd=0 t_bias=12u t_loop=20u t_unmute=25u
-.include $ROOT/spice/clusterd_amp.spice
+.param t_dvdd=0 t_bias=10u t_loop=30u t_unmute=35u
 .include $ROOT/benches/amp_harness.spice
 
 * 0.25 V differential DC input, 1 V across the load
@@ -9,10 +8,11 @@ vsrcn srcn vcm -0.125
 
 .control
 set num_threads=1
-save outp outn xamp.car xamp.int2p xamp.int2n
-tran 2n 60u 55u 2n
-wrdata waves.txt v(xamp.car) v(xamp.int2p) v(xamp.int2n) v(outp) v(outn)
-meas tran vout avg v(outp,outn) from=55u to=60u
+save outp outn xamp.xmod.car xamp.int2p xamp.int2n
+tran 2n 80u 75u 2n
+wrdata waves.txt v(xamp.xmod.car) v(xamp.int2p) v(xamp.int2n) v(outp) v(outn)
+let vdiff = v(outp) - v(outn)
+meas tran vout avg vdiff from=75u to=80u
 echo "waves_vout_v = $&vout"
 .endc
 .end

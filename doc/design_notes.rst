@@ -49,3 +49,99 @@ Dead time read to 0.01 ns only
 Differences of two ``meas when`` results in control mode were quantised. The
 ``dead_time`` bench uses trig/targ measures, each preset so that a missed
 event prints as failed.
+
+Open-loop OTA test latched at a rail
+------------------------------------
+Inductors from the OTA outputs back to its inputs, used to hold the open-loop
+test at its DC point, closed a positive common-mode loop. The ``ota1_ac`` and
+``ota2_ac`` benches now servo the differential signal only.
+
+OTA bandwidth read as 72 MHz
+----------------------------
+The first gain measurement was taken at the OTA pins inside the closed
+integrator, so C1 fed the input straight through to the output. The benches
+now measure the open loop with the integrator network as load only.
+
+Common-mode phase margin read high
+----------------------------------
+Injecting at vcm_ref picked up the feedback pair's common-mode current and
+the coupling through Cgs into the sense node, which read 4 to 5 deg high. A
+mirror now subtracts the reference side's current, the pair is smaller and
+the sense capacitors larger. An exact Tian probe at the pair's gate agrees
+with the bench within 0.5 to 1.2 deg.
+
+Right-half-plane pole in integrator2's common-mode loop
+-------------------------------------------------------
+A positive loop ran from the output through C2 to the summing node, into the
+input pair's common mode and back through the tail current. The tail is now
+cascoded.
+
+Output common-mode offset of 40 to 67 mV
+----------------------------------------
+The CMFB standing current source sat at 3.5 V Vsd while the tail sat at
+0.5 V, so their currents differed. It is cascoded like the tail, and the
+offset is now about 10 mV.
+
+Flicker noise of ota1 too high
+------------------------------
+NMOS loads at L = 5 um gave 39 nV/rtHz at 1 kHz. At L = 10 um it is
+28 nV/rtHz, and the larger gate area cut the common-mode margin to 46 deg at
+ff_cold, which a 1:1 CMFB diode and 20 uA of standing current recovered.
+
+OTA latched in reset during the supply ramp
+-------------------------------------------
+With en low the reset switches tie the inputs to the outputs, and in a normal
+vdd ramp both outputs latched near 4.9 V with the input pair off. Two 2.5 uA
+pull-ups into the cascode sources, on only while en is low, now pull the OTA
+out of that state at every corner.
+
+Input pair short of headroom at ss_cold
+---------------------------------------
+The PMOS cascodes had their bodies on vdd, and the body effect raised their
+Vsg. Each is now in its own well with the body on its source.
+
+Phase margin printed a turn away
+--------------------------------
+The continuous phase of integrator2's common-mode loop started 360 deg off,
+so its margin printed as 423 deg. Every margin is now wrapped into +/-180 deg.
+
+Carrier drifted to 3.96 V
+-------------------------
+The up-current mirror sat at 3.7 V Vds against its 1.1 V diode, so the up
+current exceeded the down current by 3 %. A cascode (MNC) holds its drain.
+
+Plain restoring leak could not centre the carrier
+-------------------------------------------------
+A memoryless restoring current trades slope error against centre error: at
+2 % slope error, 60 mV of centre error allows only 0.24 % up/down mismatch,
+and the mirrors mismatch by about 0.5 %. The centre is now held by followers,
+a ripple filter (pole near 80 kHz) and a 1 uA PMOS pair, which crosses near
+30 kHz with about 70 deg of phase margin.
+
+Carrier centre offset from mirror drains
+----------------------------------------
+The restoring stage's output mirrors sat at unequal drain voltages and gave
+17 to 20 mV of offset. Cascodes (MCA, MCB, MCQ) bring it under 1 mV, and a
+copy of the steering switch (MPC) removes a -0.42 % up/down error.
+
+Comparator offset and skew
+--------------------------
+The first comparator's inverter tripped away from mirror balance, giving
+8.3 mV of offset and 22 ns of skew. A gain stage that copies the mirror diode
+(M13, M14) now sets the trip point, and a clamp (M15) on the internal node
+cut the skew from 5.5 to 3.6 ns.
+
+Carrier did not start in the whole amplifier
+--------------------------------------------
+The carrier worked in its own bench, but in the first whole-amplifier run
+from a supply ramp it stayed at 0 V. The NMOS cascode that feeds the PMOS
+reference takes its gate from von_n, which is made from that same reference,
+so both held each other off. A 1 uA leak (two 0.5/20 um PMOS with grounded
+gates) into von_n starts it. Half of the carrier capacitor now also returns
+to vdd, so car follows vdd/2 through the ramp and starts near its centre.
+
+Whole-amplifier transient too slow
+----------------------------------
+The first loop run took 5 min 47 s for 120 us, because the bench limited the
+step to 2 ns everywhere. With a 20 ns limit, which still resolves each edge
+through the step control, and the KLU solver, 80 us takes about 1.5 min.
