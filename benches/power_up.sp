@@ -12,13 +12,18 @@ save outp outn vdd dvdd
 tran 5n 70u 0 20n
 
 * both outputs must stay at vss until dvdd arrives
-meas tran outp_max max v(outp) from=0 to=50u
-meas tran outn_max max v(outn) from=0 to=50u
-meas tran vdd_at_50 find v(vdd) at=50u
-let outp_mv = outp_max * 1e3
-let outn_mv = outn_max * 1e3
-echo "early_outp_max_mv = $&outp_mv"
-echo "early_outn_max_mv = $&outn_mv"
+* Below about 2 V of vdd no device can turn on, and both outputs float together.
+let vdiff = abs(v(outp) - v(outn))
+let vhigh = (v(outp) + v(outn) + vdiff) / 2
+meas tran diff_max max vdiff from=0 to=50u
+meas tran ramp_max max vhigh from=0 to=4u
+meas tran held_max max vhigh from=4u to=50u
+let diff_mv = diff_max * 1e3
+let ramp_mv = ramp_max * 1e3
+let held_mv = held_max * 1e3
+echo "early_diff_max_mv = $&diff_mv"
+echo "ramp_out_max_mv = $&ramp_mv"
+echo "held_out_max_mv = $&held_mv"
 
 * switching must start once dvdd is there
 meas tran late_pp pp v(outp) from=60u to=70u

@@ -33,18 +33,18 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {copy of the iref diode, sinks up to 10 uA, five times the pull-up} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=M4 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=M4 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=gi}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {first inverter, long to limit crowbar current on the slow edge of x} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=M5 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {first inverter, weak pull-up so a lagging x still reads high} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l21 sig_type=std_logic lab=gi}
 C {lab_pin.sym} 380 200 0 0 {name=l22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 420 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 200 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {first inverter} 460 240 0 0 0.2 0.2 {}
+T {first inverter, strong so its trip sits low} 460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 200 0 0 {name=M6 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 200 0 0 {name=l26 sig_type=std_logic lab=gi}
@@ -69,3 +69,7 @@ C {lab_pin.sym} 380 400 0 0 {name=l38 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 420 430 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {output inverter} 460 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 370 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 430 0 0 {name=l42 sig_type=std_logic lab=x}
+T {about 0.5 pF, x follows a fast vdd ramp that the 1 uA pull-up cannot} 860 440 0 0 0.2 0.2 {}
