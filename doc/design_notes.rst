@@ -145,3 +145,22 @@ Whole-amplifier transient too slow
 The first loop run took 5 min 47 s for 120 us, because the bench limited the
 step to 2 ns everywhere. With a 20 ns limit, which still resolves each edge
 through the step control, and the KLU solver, 80 us takes about 1.5 min.
+
+Transient stalled at ss_hot from a cold ramp
+--------------------------------------------
+At ss_hot the whole-amplifier transient stopped with "timestep too small" in
+its first nanosecond, at nodes of the carrier. The carrier alone showed the
+same, and only at 125 C. Removing the centre loop's PMOS pair or its tail
+cleared it, and so did moving those three devices from L = 20 um to L = 8 um
+at the same W/L, which is the fix. Gear integration, a larger gmin and a
+shunt resistance did not help.
+
+Both outputs rose with vdd while dvdd was absent
+------------------------------------------------
+In the power-up run with dvdd 50 us late, both outputs followed vdd to 1.85 V
+for about 0.7 us of the ramp. The 1 uA pull-up of supply_good could not keep
+its sense node up with a 0.5 V/us ramp, so good read high, and the level
+shifters passed the state their latches had settled into. A 0.5 pF capacitor
+from vdd to the sense node and a first inverter with a low trip point now
+hold good low through the ramp, and the outputs stay within 2.4 uV of vss
+once vdd passes 2 V.
