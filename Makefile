@@ -41,6 +41,8 @@ amp: netlist
 
 # Sign off every configuration and list what is still open
 test: netlist
+	@echo "== known-answer tests of the bench measures"
+	@python3 tests/test_measures.py
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in signoff/*.toml; do \

@@ -20,8 +20,15 @@ let vdiff = v(outp) - v(outn)
 meas tran vload avg vdiff from=62.5u to=87.5u
 let efficiency = 100 * load_w / supply_w
 let load_mw = load_w * 1e3
-echo "efficiency_pct = $&efficiency"
-echo "load_mw = $&load_mw"
-echo "load_v = $&vload"
+
+* print only from a run that reached the end of its last window
+let run_end = time[length(time) - 1]
+if run_end < 87.5e-6 - 1e-9
+  echo "efficiency: the run stopped at $&run_end s, before its last window ended"
+else
+  echo "efficiency_pct = $&efficiency"
+  echo "load_mw = $&load_mw"
+  echo "load_v = $&vload"
+end
 .endc
 .end

@@ -14,6 +14,13 @@ tran 5n 82.5u 0 20n
 * supply current switching with no input, whole periods
 meas tran ibat avg vbat#branch from=60u to=80u
 let idle = -ibat * 1e3
-echo "idle_ma = $&idle"
+
+* print only from a run that reached the end of its last window
+let run_end = time[length(time) - 1]
+if run_end < 80e-6 - 1e-9
+  echo "idle: the run stopped at $&run_end s, before its last window ended"
+else
+  echo "idle_ma = $&idle"
+end
 .endc
 .end

@@ -19,18 +19,25 @@ meas tran out_low avg vout from=105u to=125u
 meas tran in_high avg vin from=60u to=80u
 meas tran in_low avg vin from=105u to=125u
 let gain = (out_high - out_low) / (in_high - in_low)
-echo "gain_vv = $&gain"
 
 * ten periods of the bridge from 100 us
 let mid = mean(v(vdd)) / 2
 meas tran tfirst when v(outp)=$&mid rise=1 from=100u
 meas tran tlast when v(outp)=$&mid rise=11 from=100u
 let fsw = 10 / (tlast - tfirst) / 1e3
-echo "fsw_khz = $&fsw"
 
 * vcm ripple while switching
 meas tran vcm_pp pp v(vcm) from=60u to=80u
 let vcm_ripple = vcm_pp * 1e3
-echo "vcm_ripple_mvpp = $&vcm_ripple"
+
+* print only from a run that reached the end of its last window
+let run_end = time[length(time) - 1]
+if run_end < 125e-6 - 1e-9
+  echo "loop: the run stopped at $&run_end s, before its last window ended"
+else
+  echo "gain_vv = $&gain"
+  echo "fsw_khz = $&fsw"
+  echo "vcm_ripple_mvpp = $&vcm_ripple"
+end
 .endc
 .end

@@ -15,6 +15,13 @@ tran 5n 80u 0 20n
 let vdiff = v(outp) - v(outn)
 meas tran vout avg vdiff from=57.5u to=77.5u
 let offset = vout * 1e3
-echo "offset_mv = $&offset"
+
+* print only from a run that reached the end of its last window
+let run_end = time[length(time) - 1]
+if run_end < 77.5e-6 - 1e-9
+  echo "offset: the run stopped at $&run_end s, before its last window ended"
+else
+  echo "offset_mv = $&offset"
+end
 .endc
 .end

@@ -20,6 +20,13 @@ meas tran ic_avg avg ic from=0.1m to=1.1m
 meas tran is_avg avg is from=0.1m to=1.1m
 let amplitude = 2 * sqrt(ic_avg^2 + is_avg^2)
 let pout = amplitude^2 * 8 / 2 * 1e3
-echo "pout_mw = $&pout"
+
+* print only from a run that reached the end of its last window
+let run_end = time[length(time) - 1]
+if run_end < 1.1e-3 - 1e-9
+  echo "tone: the run stopped at $&run_end s, before its last window ended"
+else
+  echo "pout_mw = $&pout"
+end
 .endc
 .end

@@ -164,3 +164,12 @@ shifters passed the state their latches had settled into. A 0.5 pF capacitor
 from vdd to the sense node and a first inverter with a low trip point now
 hold good low through the ramp, and the outputs stay within 2.4 uV of vss
 once vdd passes 2 V.
+
+A truncated tone run still read 250 mW
+--------------------------------------
+ngspice's ``meas avg`` ends quietly at the end of the run when its window
+reaches past it. Over half a period, the products with the 1 kHz sine and
+cosine average to the same value as over a whole one, so a tone run stopped
+at 0.6 ms printed the full power. Every whole-amplifier bench now prints its
+figures only when the run reached the end of its last window, and the
+known-answer tests in ``tests/test_measures.py`` include truncated runs.

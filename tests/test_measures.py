@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""Known-answer tests of the measures in the whole-amplifier benches."""
+import math
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
+
+
+def control_block(bench):
+    text = (ROOT / "benches" / bench).read_text()
+    match = re.search(r"^\.control\n.*?^\.endc\n", text, re.S | re.M)
+    if not match:
+        raise ValueError(f"{bench}: no control block")
+    return match.group(0)
+
+
+def run(case, bench, edit=None):
+    """Run a bench's own control block on a circuit with a known answer."""
+    control = control_block(bench)
+    if edit:
+        control = edit(control)
+    deck = (CASES / case).read_text() + "\n" + control + ".end\n"
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "deck.sp"
+        path.write_text(deck)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+                                capture_output=True, text=True, timeout=600)
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = FIGURE.match(line.strip())
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                pass
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if "error" in line.lower()]
+    return figures, errors
+
+
+def near(value, expected, tolerance):
+    return value is not None and math.isclose(value, expected, rel_tol=tolerance)
+
+
+def test_tone_power():
+    # 2 V peak across 8 ohm and 40 uH at 1 kHz carries 0.24988 A
+    figures, errors = run("tone_known.cir", "tone.sp")
+    assert not errors, errors
+    assert near(figures.get("pout_mw"), 249.75, 0.002), figures
+
+
+def test_tone_truncated_fails():
+    # a run that ends before the measuring window must give no figure
+    figures, errors = run("tone_known.cir", "tone.sp",
+                          lambda text: text.replace("tran 5n 1.1m", "tran 5n 0.6m"))
+    assert "pout_mw" not in figures, figures
+
+
+def test_loop_gain_and_frequency():
+    figures, errors = run("loop_known.cir", "loop.sp")
+    assert not errors, errors
+    assert near(figures.get("gain_vv"), 4.0, 0.002), figures
+    assert near(figures.get("fsw_khz"), 400.0, 0.001), figures
+
+
+def test_loop_gain_sign():
+    # outputs swapped at the load must read as a gain of -4, not 4
+    swap = lambda text: text.replace("let vout = v(outp) - v(outn)",
+                                     "let vout = v(outn) - v(outp)")
+    figures, errors = run("loop_known.cir", "loop.sp", swap)
+    assert not errors, errors
+    assert near(figures.get("gain_vv"), -4.0, 0.002), figures
+
+
+def test_loop_truncated_fails():
+    figures, errors = run("loop_known.cir", "loop.sp",
+                          lambda text: text.replace("tran 5n 127.5u", "tran 5n 110u"))
+    assert "gain_vv" not in figures, figures
+
+
+def test_efficiency():
+    # 0.5 W in the load against 4.998 V x 0.1 A plus 1.799 V x 1 mA
+    figures, errors = run("efficiency_known.cir", "efficiency.sp")
+    assert not errors, errors
+    assert near(figures.get("load_mw"), 500.0, 0.001), figures
+    assert near(figures.get("efficiency_pct"), 100 * 0.5 / 0.501599, 0.001), figures
+
+
+def test_idle_current():
+    figures, errors = run("idle_known.cir", "idle.sp")
+    assert not errors, errors
+    assert near(figures.get("idle_ma"), 1.2, 0.005), figures
+
+
+def test_offset():
+    figures, errors = run("offset_known.cir", "offset.sp")
+    assert not errors, errors
+    assert near(figures.get("offset_mv"), 10.0, 0.005), figures
+
+
+def main():
+    tests = [(name, test) for name, test in globals().items()
+             if name.startswith("test_") and callable(test)]
+    passed = failed = 0
+    for name, test in tests:
+        print(f"running {name}", flush=True)
+        try:
+            test()
+        except Exception as problem:
+            failed += 1
+            print(f"FAIL {name}: {problem}", flush=True)
+        else:
+            passed += 1
+            print(f"ok   {name}", flush=True)
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

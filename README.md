@@ -75,8 +75,9 @@ bash .ci/run
 ```
 
 `make amp` runs the loop, efficiency and idle benches at tt in about
-three minutes each. `.ci/run` netlists every leaf cell, prints the open
-items and runs `signoff run` on each configuration in `signoff/`. On this
+three minutes each. `.ci/run` netlists every leaf cell, runs the known-answer
+tests of the bench measures (`python3 tests/test_measures.py`), prints the
+open items and runs `signoff run` on each configuration in `signoff/`. On this
 machine (8 cores) it took about 35 minutes, most of it the 1 ms tone run,
 which takes 31 minutes on one core.
 
@@ -118,5 +119,6 @@ of the supply ramp.
 | `results/` | recorded block-bench and power-up runs (`make block-NAME`, `make power-up`) |
 | `doc/` | design review, design notes and plots |
 | `scripts/` | the plot script |
+| `tests/` | known-answer tests of the bench measures, with their circuits in `tests/cases/` |
 
 The plot script needs numpy and matplotlib (`pip install -r requirements.txt`).
