@@ -55,11 +55,14 @@ def test_tone_power():
     assert near(figures.get("pout_mw"), 249.75, 0.002), figures
 
 
-def test_tone_truncated_fails():
+def stopped_early(case, bench, full, short, figure):
     # a run that ends before the measuring window must give no figure
-    figures, errors = run("tone_known.cir", "tone.sp",
-                          lambda text: text.replace("tran 5n 1.1m", "tran 5n 0.6m"))
-    assert "pout_mw" not in figures, figures
+    figures, _ = run(case, bench, lambda text: text.replace(full, short))
+    assert figure not in figures, figures
+
+
+def test_tone_truncated_fails():
+    stopped_early("tone_known.cir", "tone.sp", "tran 5n 1.1m", "tran 5n 0.6m", "pout_mw")
 
 
 def test_loop_gain_and_frequency():
@@ -79,9 +82,7 @@ def test_loop_gain_sign():
 
 
 def test_loop_truncated_fails():
-    figures, errors = run("loop_known.cir", "loop.sp",
-                          lambda text: text.replace("tran 5n 127.5u", "tran 5n 110u"))
-    assert "gain_vv" not in figures, figures
+    stopped_early("loop_known.cir", "loop.sp", "tran 5n 127.5u", "tran 5n 110u", "gain_vv")
 
 
 def test_efficiency():
