@@ -24,15 +24,17 @@ closed-loop gain is 4, set by res_high_po ratios.
 ## Results
 
 Every figure below is on the schematic (no block is drawn yet), from the
-whole amplifier on transistors unless the bench says otherwise. Each was
-printed by `signoff sim signoff/clusterd.toml BENCH --corner CORNER`, and
-`signoff run signoff/clusterd.toml` repeats them all.
+whole amplifier on transistors, except the stability bench, which holds the
+integrators and the vcm buffer with their loads. The figures come from one
+`signoff run signoff/clusterd.toml` (through `bash .ci/run`) on this
+machine, and `signoff sim signoff/clusterd.toml BENCH --corner CORNER`
+repeats any one of them.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | Output power at 1 kHz (mW) | at least 240 | 248.4 | | | | tone |
-| Closed-loop gain (V/V) | 3.92 to 4.08 | 4.023 | 3.988 | 4.013 | 4.008 | loop |
-| Switching frequency (kHz) | 396 to 404 | 399.9 | 400.0 | 399.9 | 400.0 | loop |
+| Closed-loop gain (V/V) | 3.92 to 4.08 | 4.010 | 3.989 | 4.017 | 4.014 | loop |
+| Switching frequency (kHz) | 396 to 404 | 400.0 | 400.1 | 400.1 | 400.0 | loop |
 | Efficiency at 2 V DC (%) | at least 80 | 90.4 | 87.3 | 91.4 | 92.3 | efficiency |
 | Idle supply current (mA) | at most 3.5 | 1.18 | | | | idle |
 | Output offset, 3 sigma of 30 samples (mV) | at most 25 | 14.2 | | | | offset |
@@ -41,7 +43,7 @@ printed by `signoff sim signoff/clusterd.toml BENCH --corner CORNER`, and
 | int1 CMFB phase margin (deg) | at least 55 | 78.4 | 79.8 | 80.9 | 76.9 | stability |
 | int2 CMFB phase margin (deg) | at least 55 | 74.0 | 76.0 | 77.0 | 71.9 | stability |
 | vcm buffer phase margin (deg) | at least 55 | 84.0 | 85.3 | 84.6 | 82.7 | stability |
-| vcm ripple while switching (mVpp) | | 3.2 | 3.0 | 1.6 | 4.3 | loop |
+| vcm ripple while switching (mVpp) | | 3.2 | 3.0 | 1.6 | 4.3 | loop (printed, no row) |
 
 THD+N, PSRR, the model's agreement with the transistors and the idle noise
 belong to the loop model, which is not built yet. The sequencer, the drawn
@@ -78,8 +80,8 @@ bash .ci/run
 three minutes each. `.ci/run` netlists every leaf cell, runs the known-answer
 tests of the bench measures (`python3 tests/test_measures.py`), prints the
 open items and runs `signoff run` on each configuration in `signoff/`. On this
-machine (8 cores) it took about 35 minutes, most of it the 1 ms tone run,
-which takes 31 minutes on one core.
+machine (8 cores) it took about 26 minutes, most of it the 1 ms tone run,
+which takes about 25 to 31 minutes on one core.
 
 ## Sign-off
 
