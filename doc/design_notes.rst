@@ -2,6 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and its fix.
+Where an entry names a bench, its figures were printed by
+``signoff sim signoff/clusterd.toml BENCH --corner CORNER`` at the corner
+given, on the schematic. Figures in entries that name no bench come from
+scratch runs made while designing the block, which are not kept.
 
 supply_good pull-up had no model
 --------------------------------
@@ -17,7 +21,8 @@ supply node itself (``mean(v(vdd)) / 2``).
 
 Bridge path too close to its limit
 ----------------------------------
-The planned 5.5 mm of NMOS and 9 mm of PMOS gave 1.17 ohm at ss_hot and 4.5 V
+In the ``bridge_ron`` bench the planned 5.5 mm of NMOS and 9 mm of PMOS gave
+1.17 ohm at ss_hot and 4.5 V
 (2.35 ohm mm for the NMOS, 6.68 ohm mm for the PMOS), with almost no margin to
 1.2 ohm. The halves now have 6 mm and 10 mm, which measure 1.085 ohm in the
 ``bridge_ron`` bench at ss_hot.
@@ -33,14 +38,14 @@ their rails.
 
 Dead time too short with plain gate sensing
 -------------------------------------------
-Gate sensing alone gave 0.65 to 0.84 ns at tt, below the 2 ns floor. Each
+In the ``dead_time`` bench, gate sensing alone gave 0.65 to 0.84 ns at tt, below the 2 ns floor. Each
 "other device is off" signal now passes an asymmetric RC delay (res_high_po
 and MIM) that slows only the enabling edge, so a narrow pulse cannot shorten
 the protection.
 
 Falling dead time too long
 --------------------------
-The NOR trips low, so the falling p_on edge took 5.9 ns at tt and 8.4 ns at
+The NOR trips low, so the falling p_on edge took (``dead_time`` bench) 5.9 ns at tt and 8.4 ns at
 ss_hot. Halving its delay resistor brought it to 3.8 ns at tt and under 5 ns
 at ss_hot.
 
@@ -58,14 +63,15 @@ test at its DC point, closed a positive common-mode loop. The ``ota1_ac`` and
 
 OTA bandwidth read as 72 MHz
 ----------------------------
-The first gain measurement was taken at the OTA pins inside the closed
+The first gain measurement (an early ``ota1_ac`` bench at tt) was taken at the OTA pins inside the closed
 integrator, so C1 fed the input straight through to the output. The benches
 now measure the open loop with the integrator network as load only.
 
 Common-mode phase margin read high
 ----------------------------------
 Injecting at vcm_ref picked up the feedback pair's common-mode current and
-the coupling through Cgs into the sense node, which read 4 to 5 deg high. A
+the coupling through Cgs into the sense node, so the ``stability`` bench read
+4 to 5 deg high. A
 mirror now subtracts the reference side's current, the pair is smaller and
 the sense capacitors larger. An exact Tian probe at the pair's gate agrees
 with the bench within 0.5 to 1.2 deg.
@@ -84,9 +90,10 @@ offset is now about 10 mV.
 
 Flicker noise of ota1 too high
 ------------------------------
-NMOS loads at L = 5 um gave 39 nV/rtHz at 1 kHz. At L = 10 um it is
-28 nV/rtHz, and the larger gate area cut the common-mode margin to 46 deg at
-ff_cold, which a 1:1 CMFB diode and 20 uA of standing current recovered.
+In a scratch .noise run at tt, NMOS loads at L = 5 um gave 39 nV/rtHz at
+1 kHz. At L = 10 um it is
+28 nV/rtHz, and the larger gate area cut the common-mode margin in the ``stability`` bench
+to 46 deg at ff_cold, which a 1:1 CMFB diode and 20 uA of standing current recovered.
 
 OTA latched in reset during the supply ramp
 -------------------------------------------
@@ -103,11 +110,11 @@ Vsg. Each is now in its own well with the body on its source.
 Phase margin printed a turn away
 --------------------------------
 The continuous phase of integrator2's common-mode loop started 360 deg off,
-so its margin printed as 423 deg. Every margin is now wrapped into +/-180 deg.
+so the ``stability`` bench printed its margin as 423 deg. Every margin is now wrapped into +/-180 deg.
 
 Carrier drifted to 3.96 V
 -------------------------
-The up-current mirror sat at 3.7 V Vds against its 1.1 V diode, so the up
+In the ``carrier_wave`` bench at tt the up-current mirror sat at 3.7 V Vds against its 1.1 V diode, so the up
 current exceeded the down current by 3 %. A cascode (MNC) holds its drain.
 
 Plain restoring leak could not centre the carrier
@@ -127,14 +134,14 @@ copy of the steering switch (MPC) removes a -0.42 % up/down error.
 Comparator offset and skew
 --------------------------
 The first comparator's inverter tripped away from mirror balance, giving
-8.3 mV of offset and 22 ns of skew. A gain stage that copies the mirror diode
+8.3 mV of offset and 22 ns of skew in the ``comparator_delay`` bench at tt. A gain stage that copies the mirror diode
 (M13, M14) now sets the trip point, and a clamp (M15) on the internal node
 cut the skew from 5.5 to 3.6 ns.
 
 Carrier did not start in the whole amplifier
 --------------------------------------------
 The carrier worked in its own bench, but in the first whole-amplifier run
-from a supply ramp it stayed at 0 V. The NMOS cascode that feeds the PMOS
+from a supply ramp (``loop`` bench at tt) it stayed at 0 V. The NMOS cascode that feeds the PMOS
 reference takes its gate from von_n, which is made from that same reference,
 so both held each other off. A 1 uA leak (two 0.5/20 um PMOS with grounded
 gates) into von_n starts it. Half of the carrier capacitor now also returns
@@ -142,22 +149,23 @@ to vdd, so car follows vdd/2 through the ramp and starts near its centre.
 
 Whole-amplifier transient too slow
 ----------------------------------
-The first loop run took 5 min 47 s for 120 us, because the bench limited the
+The first ``loop`` run at tt took 5 min 47 s for 120 us, because the bench limited the
 step to 2 ns everywhere. With a 20 ns limit, which still resolves each edge
-through the step control, and the KLU solver, 80 us takes about 1.5 min.
+through the step control, and the KLU solver, a scratch 80 us run of the same amplifier took 1 min
+28 s, and the ``loop`` bench (127.5 us) takes about 3 min.
 
 Transient stalled at ss_hot from a cold ramp
 --------------------------------------------
-At ss_hot the whole-amplifier transient stopped with "timestep too small" in
-its first nanosecond, at nodes of the carrier. The carrier alone showed the
-same, and only at 125 C. Removing the centre loop's PMOS pair or its tail
+At ss_hot the ``loop`` and ``efficiency`` benches stopped with "timestep too small" in
+its first nanosecond, at nodes of the carrier. The carrier alone, in a scratch deck with
+the same ramp, showed the same, and only at 125 C. Removing the centre loop's PMOS pair or its tail
 cleared it, and so did moving those three devices from L = 20 um to L = 8 um
 at the same W/L, which is the fix. Gear integration, a larger gmin and a
 shunt resistance did not help.
 
 Both outputs rose with vdd while dvdd was absent
 ------------------------------------------------
-In the power-up run with dvdd 50 us late, both outputs followed vdd to 1.85 V
+In the ``power_up`` bench at tt (``make power-up``), with dvdd 50 us late, both outputs followed vdd to 1.85 V
 for about 0.7 us of the ramp. The 1 uA pull-up of supply_good could not keep
 its sense node up with a 0.5 V/us ramp, so good read high, and the level
 shifters passed the state their latches had settled into. A 0.5 pF capacitor
@@ -170,6 +178,6 @@ A truncated tone run still read 250 mW
 ngspice's ``meas avg`` ends quietly at the end of the run when its window
 reaches past it. Over half a period, the products with the 1 kHz sine and
 cosine average to the same value as over a whole one, so a tone run stopped
-at 0.6 ms printed the full power. Every whole-amplifier bench now prints its
+at 0.6 ms printed the full power (now the case ``test_tone_truncated_fails``). Every whole-amplifier bench now prints its
 figures only when the run reached the end of its last window, and the
 known-answer tests in ``tests/test_measures.py`` include truncated runs.
