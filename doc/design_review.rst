@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before circuit design by reviewers who had only the
 specification and the plan, and a second review of the plan added cases 10 to
 12. Each row gives the failing case, its severity, what changed and the run
-that now covers it. Rows whose part is not built yet are also listed in
-``signoff/pending``.
+that now covers it. The figures in the failing cases are the reviewers' hand
+calculations from the plan, not simulations. Rows whose part is not built yet
+are also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
