@@ -22,10 +22,9 @@ def control_block(bench):
 
 def run(case, bench, edit=None):
     """Run a bench's own control block on a circuit with a known answer."""
-    control = control_block(bench)
+    deck = (CASES / case).read_text() + "\n" + control_block(bench) + ".end\n"
     if edit:
-        control = edit(control)
-    deck = (CASES / case).read_text() + "\n" + control + ".end\n"
+        deck = edit(deck)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "deck.sp"
         path.write_text(deck)
@@ -44,15 +43,14 @@ def run(case, bench, edit=None):
     return figures, errors
 
 
-def near(value, expected, tolerance):
-    return value is not None and math.isclose(value, expected, rel_tol=tolerance)
-
-
-def test_tone_power():
-    # 2 V peak across 8 ohm and 40 uH at 1 kHz carries 0.24988 A
-    figures, errors = run("tone_known.cir", "tone.sp")
+def expect(case, bench, wanted, edit=None):
+    # every wanted figure within its relative tolerance, and no ngspice error
+    figures, errors = run(case, bench, edit)
     assert not errors, errors
-    assert near(figures.get("pout_mw"), 249.75, 0.002), figures
+    for name, (value, tolerance) in wanted.items():
+        found = figures.get(name)
+        assert found is not None and math.isclose(found, value, rel_tol=tolerance), \
+            f"{name}: {found} against {value}"
 
 
 def stopped_early(case, bench, full, short, figure):
@@ -61,24 +59,24 @@ def stopped_early(case, bench, full, short, figure):
     assert figure not in figures, figures
 
 
+def test_tone_power():
+    # 2 V peak across 8 ohm and 40 uH at 1 kHz carries 0.24988 A
+    expect("tone_known.cir", "tone.sp", {"pout_mw": (249.75, 0.002)})
+
+
 def test_tone_truncated_fails():
     stopped_early("tone_known.cir", "tone.sp", "tran 5n 1.1m", "tran 5n 0.6m", "pout_mw")
 
 
 def test_loop_gain_and_frequency():
-    figures, errors = run("loop_known.cir", "loop.sp")
-    assert not errors, errors
-    assert near(figures.get("gain_vv"), 4.0, 0.002), figures
-    assert near(figures.get("fsw_khz"), 400.0, 0.001), figures
+    expect("loop_known.cir", "loop.sp", {"gain_vv": (4.0, 0.002), "fsw_khz": (400.0, 0.001)})
 
 
 def test_loop_gain_sign():
-    # outputs swapped at the load must read as a gain of -4, not 4
-    swap = lambda text: text.replace("let vout = v(outp) - v(outn)",
-                                     "let vout = v(outn) - v(outp)")
-    figures, errors = run("loop_known.cir", "loop.sp", swap)
-    assert not errors, errors
-    assert near(figures.get("gain_vv"), -4.0, 0.002), figures
+    # the same waveforms on swapped outputs must read as a gain of -4
+    swap = lambda text: text.replace("boutp outp 0", "boutp outx 0").replace(
+        "boutn outn 0", "boutn outp 0").replace("boutp outx 0", "boutp outn 0")
+    expect("loop_known.cir", "loop.sp", {"gain_vv": (-4.0, 0.002)}, swap)
 
 
 def test_loop_truncated_fails():
@@ -87,22 +85,16 @@ def test_loop_truncated_fails():
 
 def test_efficiency():
     # 0.5 W in the load against 4.998 V x 0.1 A plus 1.799 V x 1 mA
-    figures, errors = run("efficiency_known.cir", "efficiency.sp")
-    assert not errors, errors
-    assert near(figures.get("load_mw"), 500.0, 0.001), figures
-    assert near(figures.get("efficiency_pct"), 100 * 0.5 / 0.501599, 0.001), figures
+    expect("efficiency_known.cir", "efficiency.sp",
+           {"load_mw": (500.0, 0.001), "efficiency_pct": (100 * 0.5 / 0.501599, 0.001)})
 
 
 def test_idle_current():
-    figures, errors = run("idle_known.cir", "idle.sp")
-    assert not errors, errors
-    assert near(figures.get("idle_ma"), 1.2, 0.005), figures
+    expect("idle_known.cir", "idle.sp", {"idle_ma": (1.2, 0.005)})
 
 
 def test_offset():
-    figures, errors = run("offset_known.cir", "offset.sp")
-    assert not errors, errors
-    assert near(figures.get("offset_mv"), 10.0, 0.005), figures
+    expect("offset_known.cir", "offset.sp", {"offset_mv": (10.0, 0.005)})
 
 
 def main():
