@@ -23,15 +23,17 @@ build/netlist/%.spice: cells/%.sch
 	  -o $(CURDIR)/$(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
-# Run one block bench at every corner and keep its figures
+# Run one block bench at every corner and keep its figures, failures too
 BLOCK_CORNERS := tt ss_hot ss_cold ff_cold
 block-%: netlist
 	@mkdir -p results/blocks
 	@rm -f results/blocks/$*.txt
 	@for corner in $(BLOCK_CORNERS); do \
 	  echo "== $* at $$corner" | tee -a results/blocks/$*.txt; \
-	  signoff sim $(CONFIG) $* --corner $$corner 2>&1 | tee -a results/blocks/$*.txt || true; \
+	  { signoff sim $(CONFIG) $* --corner $$corner 2>&1 || echo "run failed: $* at $$corner"; } \
+	    | tee -a results/blocks/$*.txt; \
 	done
+	@! grep -q "^run failed" results/blocks/$*.txt
 
 # Run the whole amplifier at typical and print its figures
 amp: netlist
@@ -54,7 +56,9 @@ test: netlist
 # Record the power-up run with dvdd 50 us after vdd
 power-up: netlist
 	@mkdir -p results
-	signoff sim $(CONFIG) power_up --corner tt 2>&1 | tee results/power_up_tt.txt
+	@{ signoff sim $(CONFIG) power_up --corner tt 2>&1 || echo "run failed: power_up at tt"; } \
+	  | tee results/power_up_tt.txt
+	@! grep -q "^run failed" results/power_up_tt.txt
 
 # Plot two switching periods at tt
 plot: netlist
