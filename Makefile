@@ -6,7 +6,7 @@ CONFIG := signoff/clusterd.toml
 
 CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator \
          gate_driver bridge_half zero_cross mute_switch
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/modulator.spice
 
 .PHONY: all netlist amp test power-up plot clean
 
@@ -22,6 +22,10 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# Gather the drawn modulator core's schematic with the cells it holds
+build/netlist/modulator.spice: build/netlist/carrier.spice build/netlist/comparator.spice spice/modulator.spice
+	@cat $^ >$@
 
 # Run one block bench at every corner and keep its figures, failures too
 BLOCK_CORNERS := tt ss_hot ss_cold ff_cold

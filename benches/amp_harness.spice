@@ -9,7 +9,9 @@
 .option klu
 
 * battery-derived rail through 20 mOhm, ramped from zero, 1 uF at the pins
-vbat bat 0 pwl(0 0 10u {vdd})
+* The ripple source is in series with the ramp and is zero unless a bench sets ripple_pk.
+vbat bat_dc 0 pwl(0 0 10u {vdd})
+vripple bat bat_dc sin(0 {ripple_pk} {ripple_hz} {t_ripple})
 rbat bat vdd 20m
 cdecouple vdd decouple 1u
 rdecouple decouple 0 10m
@@ -40,5 +42,9 @@ rsrcn srcn inn 100
 rspeaker outp spk 8
 lspeaker spk outn 40u
 
-xamp inp inn outp outn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd 0 clusterd_amp
+* The feedback taps come out of the amplifier through one source a side, so that
+* the loop-gain bench can inject a differential sine; it is zero unless a bench sets inj_pk.
+xamp inp inn outp outn fbp fbn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd 0 clusterd_loop
+vinjp fbp outp sin(0 {inj_pk / 2} {inj_hz} {t_inj})
+vinjn fbn outn sin(0 {-inj_pk / 2} {inj_hz} {t_inj})
 czc zc 0 50f

@@ -1,6 +1,8 @@
 clusterd power-up with dvdd 50 us late
 * every enable follows dvdd, the worst order for the level shifters
 .param t_dvdd=50u t_bias=0 t_loop=0 t_unmute=0
+.param ripple_pk=0 ripple_hz=1k t_ripple=0
+.param inj_pk=0 inj_hz=10k t_inj=0
 .include $ROOT/benches/amp_harness.spice
 
 vsrcp srcp vcm 0

@@ -1,5 +1,7 @@
 clusterd modulator waveforms
 .param t_dvdd=0 t_bias=10u t_loop=30u t_unmute=35u
+.param ripple_pk=0 ripple_hz=1k t_ripple=0
+.param inj_pk=0 inj_hz=10k t_inj=0
 .include $ROOT/benches/amp_harness.spice
 
 * 0.25 V differential DC input, 1 V across the load

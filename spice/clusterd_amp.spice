@@ -1,6 +1,6 @@
 * clusterd analog top
 
-.subckt clusterd_amp inp inn outp outn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd vss
+.subckt clusterd_loop inp inn outp outn fbp fbn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd vss
 
 * hold everything off until dvdd and iref are present
 xgood iref good dvdd vdd vss supply_good
@@ -17,9 +17,9 @@ xbias iref en_bias_hv vcm_ref ib_ota1 ib_ota2 ib_cmpa ib_cmpb ib_car ib_vcmb ib_
 xvcm vcm_ref vcm ib_vcmb vdd vss vcm_buffer
 
 * loop filter
-* The bridge outputs return crossed (outn to side a), because the modulator
+* The bridge outputs return crossed (fbn to side a), because the modulator
 * below drives outp from the comparator that sees int2n.
-xint1 inp inn outn outp int1p int1n vcm vcm_ref unmute_hv en_loop_hv ib_ota1 vdd vss integrator1
+xint1 inp inn fbn fbp int1p int1n vcm vcm_ref unmute_hv en_loop_hv ib_ota1 vdd vss integrator1
 xint2 int1p int1n int2p int2n vcm_ref en_loop_hv ib_ota2 vdd vss integrator2
 
 * modulator core
@@ -51,4 +51,9 @@ cw_gpn gpn vss 300f
 cw_gnn gnn vss 300f
 cw_outp outp vss 1p
 cw_outn outn vss 1p
+.ends
+
+* Feedback taps are ports of clusterd_loop so that a bench can break the loop.
+.subckt clusterd_amp inp inn outp outn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd vss
+xloop inp inn outp outn outp outn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd vss clusterd_loop
 .ends
