@@ -4,11 +4,11 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/clusterd.toml
 
-CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator \
+CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator enable_gate \
          gate_driver bridge_half zero_cross mute_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/modulator.spice
 
-.PHONY: all netlist amp test power-up plot clean
+.PHONY: all netlist amp test power-up crossings plot clean
 
 all: netlist
 
@@ -57,12 +57,34 @@ test: netlist
 	  signoff run $$config || exit 1; \
 	done
 
-# Record the power-up run with dvdd 50 us after vdd
+# Record the power-up runs at every corner: dvdd late, vdd late, vdd dip
+POWER_UP_BENCHES := power_up power_up_vdd power_up_dip
 power-up: netlist
-	@mkdir -p results
-	@{ signoff sim $(CONFIG) power_up --corner tt 2>&1 || echo "run failed: power_up at tt"; } \
-	  | tee results/power_up_tt.txt
-	@! grep -q "^run failed" results/power_up_tt.txt
+	@mkdir -p results/power_up
+	@for bench in $(POWER_UP_BENCHES); do \
+	  rm -f results/power_up/$$bench.txt; \
+	  for corner in $(BLOCK_CORNERS); do \
+	    echo "== $$bench at $$corner" | tee -a results/power_up/$$bench.txt; \
+	    { signoff sim $(CONFIG) $$bench --corner $$corner --out build/power_up 2>&1 \
+	      || echo "run failed: $$bench at $$corner"; } | tee -a results/power_up/$$bench.txt; \
+	  done; \
+	done
+	@! grep -q "^run failed" results/power_up/*.txt
+
+# Record each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold_hv ff_hot_lv sf_hot sf_cold fs_hot fs_cold ss_hot_lowrc ff_cold_highrc
+CROSSING_BENCHES := level_shifter_delay comparator_delay carrier_wave startup carrier_loop \
+                    dead_time bridge_ron ota1_ac ota2_ac stability zero_cross_delay enable_guard loop
+crossings: $(CROSSING_BENCHES:%=crossing-%)
+
+crossing-%: netlist
+	@mkdir -p results/crossings
+	@rm -f results/crossings/$*.txt
+	@for corner in $(CROSSINGS); do \
+	  echo "== $* at $$corner" | tee -a results/crossings/$*.txt; \
+	  { signoff sim crossings/crossings.toml $* --corner $$corner --out build/crossings/$* 2>&1 \
+	    || echo "run failed: $* at $$corner"; } | tee -a results/crossings/$*.txt; \
+	done
 
 # Plot two switching periods at tt
 plot: netlist

@@ -8,9 +8,11 @@
 * sparse solver for the transient runs
 .option klu
 
-* battery-derived rail through 20 mOhm, ramped from zero, 1 uF at the pins
+* battery-derived rail through 20 mOhm, ramped from zero at t_vdd, 1 uF at the pins
+* A bench can dip it to v_dip at t_dip, with 20 us edges and 10 us at the bottom.
 * The ripple source is in series with the ramp and is zero unless a bench sets ripple_pk.
-vbat bat_dc 0 pwl(0 0 10u {vdd})
+vbat bat_dc 0 pwl(0 0 {t_vdd + 1n} 0 {t_vdd + 10u} {vdd} {t_dip} {vdd} {t_dip + 20u} {v_dip}
++ {t_dip + 30u} {v_dip} {t_dip + 50u} {vdd})
 vripple bat bat_dc sin(0 {ripple_pk} {ripple_hz} {t_ripple})
 rbat bat vdd 20m
 cdecouple vdd decouple 1u
@@ -44,7 +46,8 @@ lspeaker spk outn 40u
 
 * The feedback taps come out of the amplifier through one source a side, so that
 * the loop-gain bench can inject a differential sine; it is zero unless a bench sets inj_pk.
-xamp inp inn outp outn fbp fbn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd 0 clusterd_loop
+xamp inp inn outp outn fbp fbn vcm iref clk en_bias en_switch en_loop unmute zc supply_ready dvdd vdd 0 clusterd_loop
 vinjp fbp outp sin(0 {inj_pk / 2} {inj_hz} {t_inj})
 vinjn fbn outn sin(0 {-inj_pk / 2} {inj_hz} {t_inj})
 czc zc 0 50f
+cready supply_ready 0 50f

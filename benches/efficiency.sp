@@ -2,6 +2,7 @@ clusterd efficiency at 2 V DC across the load
 .param t_dvdd=0 t_bias=10u t_loop=30u t_unmute=35u
 .param ripple_pk=0 ripple_hz=1k t_ripple=0
 .param inj_pk=0 inj_hz=10k t_inj=0
+.param t_vdd=0 t_dip=1 v_dip=3
 .include $ROOT/benches/amp_harness.spice
 
 * 0.5 V differential DC input

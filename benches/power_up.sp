@@ -3,6 +3,7 @@ clusterd power-up with dvdd 50 us late
 .param t_dvdd=50u t_bias=0 t_loop=0 t_unmute=0
 .param ripple_pk=0 ripple_hz=1k t_ripple=0
 .param inj_pk=0 inj_hz=10k t_inj=0
+.param t_vdd=0 t_dip=1 v_dip=3
 .include $ROOT/benches/amp_harness.spice
 
 vsrcp srcp vcm 0

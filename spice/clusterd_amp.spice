@@ -1,9 +1,9 @@
 * clusterd analog top
 
-.subckt clusterd_loop inp inn outp outn fbp fbn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd vss
+.subckt clusterd_loop inp inn outp outn fbp fbn vcm iref clk en_bias en_switch en_loop unmute zc supply_ready dvdd vdd vss
 
-* hold everything off until dvdd and iref are present
-xgood iref good dvdd vdd vss supply_good
+* hold everything off until dvdd and iref are present, and report vdd to the logic
+xgood iref good supply_ready dvdd vdd vss supply_good
 
 * controls into the vdd domain
 xshift_clk clk good clk_hv dvdd vdd vss level_shifter
@@ -25,10 +25,12 @@ xint2 int1p int1n int2p int2n vcm_ref en_loop_hv ib_ota2 vdd vss integrator2
 * modulator core
 xmod clk_hv int2p int2n cmpa cmpb vcm_ref ib_car ib_cmpa ib_cmpb vdd vss modulator
 
-* power stage
-xdrive_p cmpb en_switch_hv gpp gnp vdd vss gate_driver
+* power stage, enabled only with the bias, so that no order of the enables
+* lets the drivers follow an unbiased comparator
+xenable en_switch_hv en_bias_hv en_drive vdd vss enable_gate
+xdrive_p cmpb en_drive gpp gnp vdd vss gate_driver
 xbridge_p gpp gnp outp vdd vss bridge_half
-xdrive_n cmpa en_switch_hv gpn gnn vdd vss gate_driver
+xdrive_n cmpa en_drive gpn gnn vdd vss gate_driver
 xbridge_n gpn gnn outn vdd vss bridge_half
 
 * input zero crossing for the sequencer
@@ -37,7 +39,8 @@ xzero inp inn zc ib_zc dvdd vdd vss zero_cross
 * estimated wire loads
 cw_good good vss 100f
 cw_clk clk_hv vss 150f
-cw_en en_switch_hv vss 200f
+cw_en en_switch_hv vss 50f
+cw_drive en_drive vss 200f
 cw_loop en_loop_hv vss 200f
 cw_mute unmute_hv vss 100f
 cw_vcm_ref vcm_ref vss 200f
@@ -54,6 +57,6 @@ cw_outn outn vss 1p
 .ends
 
 * Feedback taps are ports of clusterd_loop so that a bench can break the loop.
-.subckt clusterd_amp inp inn outp outn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd vss
-xloop inp inn outp outn outp outn vcm iref clk en_bias en_switch en_loop unmute zc dvdd vdd vss clusterd_loop
+.subckt clusterd_amp inp inn outp outn vcm iref clk en_bias en_switch en_loop unmute zc supply_ready dvdd vdd vss
+xloop inp inn outp outn outp outn vcm iref clk en_bias en_switch en_loop unmute zc supply_ready dvdd vdd vss clusterd_loop
 .ends
