@@ -8,7 +8,7 @@ CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator 
          gate_driver bridge_half zero_cross mute_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/modulator.spice
 
-.PHONY: all netlist amp test power-up crossings plot clean
+.PHONY: all netlist layout layout-png amp test power-up crossings plot clean
 
 all: netlist
 
@@ -26,6 +26,23 @@ build/netlist/%.spice: cells/%.sch
 # Gather the drawn modulator core's schematic with the cells it holds
 build/netlist/modulator.spice: build/netlist/carrier.spice build/netlist/comparator.spice spice/modulator.spice
 	@cat $^ >$@
+
+# Draw the modulator core
+# Magic exits with 0 even when the script fails, so the GDS is removed first
+# and looked for afterwards.
+layout: build/layout/modulator.gds
+
+build/layout/modulator.gds: layout/modulator.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/modulator.tcl </dev/null >$(@D)/modulator.log 2>&1
+	@test -s $@ || { cat $(@D)/modulator.log; exit 1; }
+	@grep '^modulator:' $(@D)/modulator.log
+
+# Plot the drawn core into doc/
+layout-png: build/layout/modulator.gds
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py
 
 # Run one block bench at every corner and keep its figures, failures too
 BLOCK_CORNERS := tt ss_hot ss_cold ff_cold
@@ -45,17 +62,27 @@ amp: netlist
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# Sign off every configuration and list what is still open
-test: netlist
-	@echo "== known-answer tests of the bench measures"
-	@python3 tests/test_measures.py
+# Sign off every configuration side by side and list what is still open
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: netlist layout
+	@for test in tests/test_*.py; do \
+	  echo "== $$test"; python3 $$test || exit 1; \
+	done
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/test
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in clusterd) cores=6 ;; *) cores=2 ;; esac; \
+	  echo "== signoff run $$config on $$cores cores, log in build/test/$$name.log"; \
+	  { signoff run $$config -j $$cores >build/test/$$name.log 2>&1; \
+	    echo $$? >build/test/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== result of signoff run $$config"; cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # Record the power-up runs at every corner: dvdd late, vdd late, vdd dip
 POWER_UP_BENCHES := power_up power_up_vdd power_up_dip

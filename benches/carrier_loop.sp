@@ -1,4 +1,5 @@
 carrier centring loop gain by current injection at the carrier node
+.include $ROOT/spice/modulator.spice
 
 * supply and bias, 10 uA into each ib
 vsup vdd 0 {vdd}
@@ -15,23 +16,20 @@ cref vcm_ref 0 20p
 vclk clk_src 0 pulse(0 {vdd} 1.25u 5n 5n 1.245u 2.5u)
 rclk clk_src clk 100
 
-xdut clk vcm_ref car ib vdd 0 carrier
-
-* both comparators as load, their other inputs at the loop's quiet level
-xcmpa car vcm_ref outa iba vdd 0 comparator
-xcmpb car vcm_ref outb ibb vdd 0 comparator
+* the modulator core, so that both comparators and the drawn wiring load the carrier;
+* their other inputs sit at the loop's quiet level
+xmod clk vcm_ref vcm_ref outa outb vcm_ref ib iba ibb vdd 0 modulator
 couta outa 0 50f
 coutb outb 0 50f
-cwire car 0 20f
 
 * small sine current into the carrier node
 .param f_inj=10k i_inj=50n
-iinj 0 car sin(0 {i_inj} {f_inj} 0)
+iinj 0 xmod.car sin(0 {i_inj} {f_inj} 0)
 
 * start at the top of the first ramp so that the centre loop starts close
-.ic v(car)={vdd/2+0.5} v(vcm_ref)={vdd/2}
+.ic v(xmod.car)={vdd/2+0.5} v(vcm_ref)={vdd/2}
 
-.save v(car)
+.save v(xmod.car)
 
 .control
 set num_threads=1
@@ -68,8 +66,8 @@ while n < 8
   end
   let ref_s = sin(2 * pi * f * time)
   let ref_c = cos(2 * pi * f * time)
-  let vs = v(car) * ref_s
-  let vc = v(car) * ref_c
+  let vs = v(xmod.car) * ref_s
+  let vc = v(xmod.car) * ref_c
   meas tran vs_avg avg vs from=$&t1 to=$&t2
   meas tran vc_avg avg vc from=$&t1 to=$&t2
   let zr[n] = 2 * vs_avg / i0

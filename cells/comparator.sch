@@ -35,13 +35,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {load reference diode} 50 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 300 0 0 {name=M1 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 300 0 0 {name=M1 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 470 270 0 0 {name=l17 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 430 300 0 0 {name=l18 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 470 330 0 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 470 300 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {NMOS pair, headroom at vcm - 0.8 V and 4.5 V} 500 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=M2 L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {NMOS pair, headroom at vcm - 0.8 V and 4.5 V, 2 um fingers for the common-centroid layout} 500 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=M2 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l21 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 880 300 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 920 330 0 0 {name=l23 sig_type=std_logic lab=tail}

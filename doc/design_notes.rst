@@ -181,3 +181,107 @@ cosine average to the same value as over a whole one, so a tone run stopped
 at 0.6 ms printed the full power (now the case ``test_tone_truncated_fails``). Every whole-amplifier bench now prints its
 figures only when the run reached the end of its last window, and the
 known-answer tests in ``tests/test_measures.py`` include truncated runs.
+
+Start-up bench stalled at hot crossings
+---------------------------------------
+The first ``startup`` bench held dvdd at its full value from t = 0 while vdd
+started at 0 V. At the ff_hot_lv, fs_hot and ss_hot_lowrc crossings
+(``signoff sim crossings/crossings.toml startup --corner NAME``) ngspice
+stopped with "timestep too small", at fs_hot within the first 21 ps. The
+bench now ramps dvdd over 5 us from 10 ns, as the whole-amplifier harness
+does, and every corner and crossing starts. The vdd-late power-up run covers
+dvdd present before vdd in the whole amplifier.
+
+supply_ready tripped at 4.26 V
+------------------------------
+In the first ``power_up_dip`` run at tt, supply_ready rose only at 4.26 V and
+fell at 3.15 V, because the single 0.5/20 um pull-up fed several microamps
+into a 4/2 um sense device, which then needed about 0.2 V of overdrive. The
+sense devices are now 20/2 um and the pull-up two 0.5/20 um devices in series,
+which brings the rising threshold to 3.51 V at tt (``power_up_vdd``).
+
+supply_ready fell late on a fast ramp
+-------------------------------------
+With vdd falling by 1 V/us, supply_ready fell only at 2.30 V at tt, because
+the weak pull-up recharges the sense node slowly while vdd keeps falling. The
+power-up benches now ramp vdd down and up over 20 us (0.1 to 0.25 V/us, still
+fast for a battery rail), and the falling threshold reads 2.86 V at tt. The
+hysteresis of 0.65 V is larger than the 2 % tap step suggests, because both
+sense devices work in weak inversion, where the added M12 and its higher tap
+multiply the pull-down current several times.
+
+Outputs switched on after supply_ready fell
+-------------------------------------------
+In the vdd-late run with vdd falling while switching, an output still reached
+2.86 V after supply_ready had fallen, because good only fell once the 1 uA
+pull-up had charged x and its 0.45 pF coupling capacitor. M23 now lifts x as
+soon as vdd_ok falls, and both outputs stay within 0.7 mV of vss from 200 ns
+after supply_ready falls (``power_up_vdd`` at tt).
+
+Gain spread over the crossings
+------------------------------
+The gain read 3.978 to 3.992 at tt and 4.005 to 4.051 at sf_hot in three
+runs of the same loop bench with different window positions (scratch copies
+of ``loop`` with the averages moved later, 20 ns maximum step). The summing
+nodes of integrator1 stayed within 7 uV of each other, and the mute switches
+took 0.08 % of the input, so neither the loop gain nor the switches explain
+it. The first integrator's output wandered by 1 to 2.5 mV within a 20 us
+window, which through C1 and Rfb moves the average output by about 1 mV, or
+0.5 % of the 200 mV level. With a 2 ns maximum step the same runs gave 3.999
+and 4.005 at tt and 3.993 and 3.995 at sf_hot. The spread is therefore the
+solver's edge-timing error at a 20 ns step, averaged over only eight
+switching periods, and not a property of the circuit. The kit's res_high_po
+model carries no voltage coefficient (its voltage-coefficient terms are
+commented out) and the feedback and input units are identical, so a real
+voltage coefficient of the feedback units, which see the full bridge swing,
+is not represented in any simulation here. The ``loop`` bench keeps its 20 ns
+step for run time, and its gain row has 2 % of room against the 0.5 %
+scatter.
+
+Input-pair dummies kept by LVS
+------------------------------
+In the first comparator layout, the dummies at both ends of the input pair had
+their gates on vss and their source and drain on tail. LVS (``signoff extract``
+on a scratch configuration of the comparator alone) found 12 NMOS against 11,
+because it drops a dummy only when every terminal is on one net. The dummy
+gates now sit on tail too, which holds them off and lets LVS drop them.
+
+Guard ring under the hvi width
+------------------------------
+The kit's mvsubconn guard ring draws a 0.17 um tap, and the hvi marker that
+Magic grows around it is 0.54 um wide. Where no device lies near the ring, the
+KLayout deck flagged hvi.1 (0.6 um minimum) along the top of the comparator's
+NMOS ring (``signoff run --only drc`` on the comparator alone). The layout
+script now widens the p-tap of every ring to 0.3 um. The same widening on the
+nwell rings broke diff/tap.19 (0.33 um of nwell around an MV n-tap) in Magic,
+so the n-taps keep the kit's width, and their hvi already lies inside the
+well's.
+
+Port tracks under the metal3 area minimum
+-----------------------------------------
+int2n, outb and ib_cmpb each reach only comparator B (int2p, outa and ib_cmpa
+only comparator A), so their tracks in the core's channel were a single via
+long, 0.2 um2 against the 0.24 um2 minimum (m3.6 in both decks,
+``signoff run signoff/modulator.toml --only drc,lvs``). Every port track now
+runs to the edge of the core on its own comparator's side, which also puts the
+pins on the edge.
+
+Layout helper hid a Magic command
+---------------------------------
+The kit's device generators call Magic's ``snap`` command, and a layout script
+procedure of the same name replaced it, so the first generator call failed with
+"wrong # args". The helper is now called ``on_grid``. Magic still exits with 0
+when its script fails, so ``make layout`` removes the GDS before drawing and
+checks for it afterwards.
+
+Extracted MIM units load the carrier
+------------------------------------
+Besides each 35.2 um cap_mim_m3_1 unit, Magic extracts 108 fF between its
+metal4 top connection and its metal3 bottom plate (4.4 % of the unit). This was
+found in a scratch extraction of one unit. On car the four units add 432 fF,
+and the extracted car carries 611 fF of wiring capacitance in all, against the
+20 fF that was estimated. The carrier therefore swings 0.962 V peak to peak in
+the ``core`` bench at tt, against 1.022 V on the schematic
+(``signoff sim signoff/modulator.toml core --corner tt``, with and without
+``--schematic``). The modulator gain rises by about 6 %. The switching
+frequency does not move (400.0 kHz against 400.0 to 400.2 kHz).

@@ -9,12 +9,4 @@ xcarrier clk vcm_ref car ib_car vdd vss carrier
 xcmpa car int2p outa ib_cmpa vdd vss comparator
 xcmpb car int2n outb ib_cmpb vdd vss comparator
 
-* estimated wiring, to be deleted once the core is drawn
-ccar car vss 20f
-cint2p int2p vss 10f
-cint2n int2n vss 10f
-couta outa vss 20f
-coutb outb vss 20f
-cclk clk vss 10f
-
 .ends modulator

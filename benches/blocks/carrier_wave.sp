@@ -1,4 +1,5 @@
 carrier triangle at 400 kHz
+.include $ROOT/build/netlist/carrier.spice
 
 * supply and bias, 10 uA into ib
 vsup vdd 0 {vdd}

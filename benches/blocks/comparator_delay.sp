@@ -1,4 +1,5 @@
 comparator delay on a 0.8 V/us ramp
+.include $ROOT/build/netlist/comparator.spice
 
 .param vcm={vdd/2}
 vsup vdd 0 {vdd}
