@@ -47,13 +47,15 @@ meas tran vmax max v(xmod.car) from=70u to=$&tend
 meas tran vmin min v(xmod.car) from=70u to=$&tend
 let vpp_final = vmax - vmin
 
-* the last period from en_bias that misses amplitude (5 %) or centre (60 mV)
+* the last one-period window, stepped by 0.5 us from en_bias, that misses
+* amplitude (5 %) or centre (60 mV)
 let t_en = 20u
 let period = 2.5u
+let step = 0.5u
 let k = 0
 let t_ok = t_en
-while t_en + (k + 1) * period <= tend
-  let ta = t_en + k * period
+while t_en + k * step + period <= tend
+  let ta = t_en + k * step
   let tb = ta + period
   meas tran pmax max v(xmod.car) from=$&ta to=$&tb
   meas tran pmin min v(xmod.car) from=$&ta to=$&tb

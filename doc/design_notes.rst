@@ -285,3 +285,20 @@ the ``core`` bench at tt, against 1.022 V on the schematic
 (``signoff sim signoff/modulator.toml core --corner tt``, with and without
 ``--schematic``). The modulator gain rises by about 6 %. The switching
 frequency does not move (400.0 kHz against 400.0 to 400.2 kHz).
+
+Carrier start is set by the centring loop
+-----------------------------------------
+Before en_bias rises the carrier rests at vcm_ref, because its capacitor is
+split between vdd and vss. Its first ramp after the currents start runs from
+that level for up to a whole half period, so the first triangle sits up to
+half its amplitude (0.45 V) away from vcm_ref, and the 27 kHz centring loop
+then takes most of the start time to remove it: about 3 us of slewing at the
+1 uA restoring current and 10 us of settling. With en_bias raised 10 us after
+the supply ramp at four clock phases 0.625 us apart, the ``startup`` bench
+(extracted core, scratch copies with t_bias moved) gave 13.5 to 15 us at tt
+and 18 to 19 us at ss_hot. With en_bias raised 190 us after the ramp it gave
+20 us at ss_hot, exactly the specification's limit. The windows now step by
+0.5 us instead of a whole period, so the figure is no longer rounded up to
+2.5 us. Starting the first ramp at a carrier peak on a clock edge, which the
+sequencer's clocked en_bias makes possible, would remove most of this time;
+it is not built.
