@@ -53,43 +53,25 @@ C {lab_pin.sym} 1420 270 0 1 {name=l25 sig_type=std_logic lab=n_off}
 C {lab_pin.sym} 1420 330 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 300 0 0 {name=l27 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1420 300 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {20/0.5, ten times MP4, trips near the NMOS threshold} 1340 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 300 0 0 {name=MP4 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {20/0.5, about 100 times MP4, n_off rises only once gn is near the NMOS threshold} 1340 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 300 0 0 {name=MP4 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 330 0 1 {name=l30 sig_type=std_logic lab=n_charge}
+C {lab_pin.sym} 2120 330 0 1 {name=l30 sig_type=std_logic lab=n_off}
 C {lab_pin.sym} 2080 300 0 0 {name=l31 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2120 300 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {2/0.5, charges C4 through R4} 2040 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 570 0 1 {name=l33 sig_type=std_logic lab=n_charge}
-C {lab_pin.sym} 0 630 0 1 {name=l34 sig_type=std_logic lab=n_off}
-C {lab_pin.sym} -20 600 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {0.35/20, about 21 kOhm, delays only the rising n_off} -60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 570 0 1 {name=l36 sig_type=std_logic lab=n_off}
-C {lab_pin.sym} 700 630 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {10x10, about 0.2 pF, sets the dead time with R4} 640 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 600 0 0 {name=MN5 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 570 0 1 {name=l38 sig_type=std_logic lab=p_discharge}
+T {2/2, weak pull-up of n_off} 2040 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 600 0 0 {name=MN5 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l38 sig_type=std_logic lab=p_on}
 C {lab_pin.sym} 1420 630 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 600 0 0 {name=l40 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1420 600 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {2/0.5, discharges C5 through R5} 1340 650 0 0 0.2 0.2 {}
+T {2/2, weak pull-down of p_on} 1340 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 600 0 0 {name=MP5 L=0.5 W=24 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 630 0 1 {name=l43 sig_type=std_logic lab=p_on}
 C {lab_pin.sym} 2080 600 0 0 {name=l44 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2120 600 0 1 {name=l45 sig_type=std_logic lab=vdd}
-T {24/0.5, trips near vdd less the PMOS threshold} 2040 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R5 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 870 0 1 {name=l46 sig_type=std_logic lab=p_on}
-C {lab_pin.sym} 0 930 0 1 {name=l47 sig_type=std_logic lab=p_discharge}
-C {lab_pin.sym} -20 900 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {0.35/10, about 11 kOhm, delays only the falling p_on} -60 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 870 0 1 {name=l49 sig_type=std_logic lab=p_on}
-C {lab_pin.sym} 700 930 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {10x10, about 0.2 pF, sets the dead time with R5} 640 950 0 0 0.2 0.2 {}
+T {24/0.5, about 16 times MN5, p_on falls only once gp is near vdd less the PMOS threshold} 2040 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 900 0 0 {name=MN6 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 870 0 1 {name=l51 sig_type=std_logic lab=p_start_b}
 C {lab_pin.sym} 1420 930 0 1 {name=l52 sig_type=std_logic lab=stack6}

@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before circuit design by reviewers who had only the
 specification and the plan, and a second review of the plan added cases 10 to
-12. Each row gives the failing case, its severity, what changed and the run
-that now covers it. The figures in the failing cases are the reviewers' hand
-calculations from the plan, not simulations. Rows whose part is not built yet
-are also listed in ``signoff/pending``.
+12. A review of the first cut, which read its netlists and results and ran the
+whole amplifier at crossings, with supply ripple and with a 2 ns step, added
+cases 13 to 19. Each row gives the failing case, its severity, what changed and
+the run that now covers it. The figures in cases 1 to 12 are the reviewers'
+hand calculations from the plan; those in cases 13 to 19 come from the
+reviewers' transistor runs, which are not part of the project. Rows whose part
+is not built yet are also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +97,9 @@ are also listed in ``signoff/pending``.
      - blocks the specification
      - supply_good must also report at dvdd level, low while vdd is absent or
        low, and the sequencer must stay in its off state while it is low.
-     - not built yet (sequencer), listed
+     - supply_ready is built, and ``power_up_vdd`` and ``power_up_dip``
+       (make power-up) print its thresholds; the sequencer is not built yet,
+       listed
    * - 11
      - Disable waits for a zero crossing with no timeout, so a silent or DC
        input never shuts the amplifier down.

@@ -50,8 +50,36 @@ xfar_snk far_gp_snk far_gn_snk far_snk vdd 0 bridge_half
 set num_threads=1
 save vdd vtn vtp in_src gp_src gn_src out_src in_snk gp_snk gn_snk out_snk
 save i(vdrv_src) i(vp_src) i(vn_src) i(vp_snk) i(vn_snk) i(lload_src)
-echo "progress: transient of 12.6 us"
-tran 1n 12.6u
+save xdrv_src.p_stage3 xdrv_src.n_stage3 xdrv_snk.p_stage3 xdrv_snk.n_stage3
+save "m.xhalf_src.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#dbody" "m.xhalf_src.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#body" "m.xhalf_src.xmp[0].msky130_fd_pr__pfet_g5v0d10v5#dbody" "m.xhalf_src.xmp[0].msky130_fd_pr__pfet_g5v0d10v5#body"
+save "m.xhalf_snk.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#dbody" "m.xhalf_snk.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#body" "m.xhalf_snk.xmp[0].msky130_fd_pr__pfet_g5v0d10v5#dbody" "m.xhalf_snk.xmp[0].msky130_fd_pr__pfet_g5v0d10v5#body"
+save @m.xdrv_src.xmp13.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xdrv_snk.xmp13.msky130_fd_pr__pfet_g5v0d10v5[ibd]
+save @m.xdrv_src.xmn23.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xdrv_snk.xmn23.msky130_fd_pr__nfet_g5v0d10v5[ibd]
+* run with fine steps, and repeat with another step when a run stops early
+* A 1 ns step hides most of the gate lift and the overshoot. With fine steps some
+* corners stop with "timestep too small" at the sinking half's rising edge, and which
+* step passes varies from corner to corner. The step that passed is printed, because
+* figures from the 1 ns run read low.
+set stopped = 1
+foreach max_step 100 50 200 150 70 1000
+  if $stopped = 1
+    echo "progress: transient of 12.6 us with steps up to $max_step ps"
+    tran 1n 12.6u 0 {$max_step}p
+    let run_end = time[length(time) - 1]
+    if run_end < 12.6e-6 - 1e-12
+      echo "progress: the run stopped at $&run_end s"
+    else
+      set stopped = 0
+      echo "max_step_ps = $max_step"
+    end
+  end
+end
+
+* give no figure from a run that stopped early
+if $stopped = 1
+  echo "dead_time: every run stopped before its last edge"
+  quit
+end
 
 * read the thresholds on the quiet supply
 meas tran vth_n find v(vtn) at=9u
@@ -148,6 +176,149 @@ let through[0] = through_src_max
 let through[1] = through_snk_max
 let shoot_through_ma = vecmax(through) * 1e3
 echo "shoot_through_ma = $&shoot_through_ma"
+
+* take the largest device voltages over three edges of each half
+* Both halves together cover both edge directions with either sign of load current.
+* The gate is taken to whichever channel end acts as source, because the drain
+* takes that role once the output passes a rail.
+let out_top_src = (v(vdd) + v(out_src) + abs(v(vdd) - v(out_src))) / 2
+let out_bottom_src = (v(out_src) - abs(v(out_src))) / 2
+let gp_top_src = (v(vdd) + v(gp_src) + abs(v(vdd) - v(gp_src))) / 2
+let gp_bottom_src = (v(gp_src) - abs(v(gp_src))) / 2
+let gn_top_src = (v(vdd) + v(gn_src) + abs(v(vdd) - v(gn_src))) / 2
+let gn_bottom_src = (v(gn_src) - abs(v(gn_src))) / 2
+let out_top_snk = (v(vdd) + v(out_snk) + abs(v(vdd) - v(out_snk))) / 2
+let out_bottom_snk = (v(out_snk) - abs(v(out_snk))) / 2
+let gp_top_snk = (v(vdd) + v(gp_snk) + abs(v(vdd) - v(gp_snk))) / 2
+let gp_bottom_snk = (v(gp_snk) - abs(v(gp_snk))) / 2
+let gn_top_snk = (v(vdd) + v(gn_snk) + abs(v(vdd) - v(gn_snk))) / 2
+let gn_bottom_snk = (v(gn_snk) - abs(v(gn_snk))) / 2
+let bridge_vgs = 0
+foreach term out_top_src-v(gp_src) v(gn_src)-out_bottom_src out_top_snk-v(gp_snk) v(gn_snk)-out_bottom_snk
+  let stress = abs($term)
+  meas tran peak max stress from=9.3u to=12.6u
+  let bridge_vgs = (bridge_vgs + peak + abs(bridge_vgs - peak)) / 2
+end
+let bridge_vds = 0
+foreach term v(vdd)-v(out_src) v(out_src) v(vdd)-v(out_snk) v(out_snk)
+  let stress = abs($term)
+  meas tran peak max stress from=9.3u to=12.6u
+  let bridge_vds = (bridge_vds + peak + abs(bridge_vds - peak)) / 2
+end
+let driver_vgs = 0
+foreach term gp_top_src-v(xdrv_src.p_stage3) v(xdrv_src.p_stage3)-gp_bottom_src gn_top_src-v(xdrv_src.n_stage3) v(xdrv_src.n_stage3)-gn_bottom_src gp_top_snk-v(xdrv_snk.p_stage3) v(xdrv_snk.p_stage3)-gp_bottom_snk gn_top_snk-v(xdrv_snk.n_stage3) v(xdrv_snk.n_stage3)-gn_bottom_snk
+  let stress = abs($term)
+  meas tran peak max stress from=9.3u to=12.6u
+  let driver_vgs = (driver_vgs + peak + abs(driver_vgs - peak)) / 2
+end
+let driver_vds = 0
+foreach term v(vdd)-v(gp_src) v(gp_src) v(vdd)-v(gn_src) v(gn_src) v(vdd)-v(gp_snk) v(gp_snk) v(vdd)-v(gn_snk) v(gn_snk)
+  let stress = abs($term)
+  meas tran peak max stress from=9.3u to=12.6u
+  let driver_vds = (driver_vds + peak + abs(driver_vds - peak)) / 2
+end
+echo "bridge_vgs_max_v = $&bridge_vgs"
+echo "bridge_vds_max_v = $&bridge_vds"
+echo "driver_vgs_max_v = $&driver_vgs"
+echo "driver_vds_max_v = $&driver_vds"
+
+* find how far the outputs and gates pass the rails
+let out_above = 0
+foreach term v(out_src)-v(vdd) v(out_snk)-v(vdd)
+  let stress = $term
+  meas tran peak max stress from=9.3u to=12.6u
+  let out_above = (out_above + peak + abs(out_above - peak)) / 2
+end
+let out_below = 0
+foreach term -v(out_src) -v(out_snk)
+  let stress = $term
+  meas tran peak max stress from=9.3u to=12.6u
+  let out_below = (out_below + peak + abs(out_below - peak)) / 2
+end
+let gp_above = 0
+foreach term v(gp_src)-v(vdd) v(gp_snk)-v(vdd)
+  let stress = $term
+  meas tran peak max stress from=9.3u to=12.6u
+  let gp_above = (gp_above + peak + abs(gp_above - peak)) / 2
+end
+let gn_below = 0
+foreach term -v(gn_src) -v(gn_snk)
+  let stress = $term
+  meas tran peak max stress from=9.3u to=12.6u
+  let gn_below = (gn_below + peak + abs(gn_below - peak)) / 2
+end
+echo "out_above_vdd_v = $&out_above"
+echo "out_below_vss_v = $&out_below"
+echo "gp_above_vdd_v = $&gp_above"
+echo "gn_below_vss_v = $&gn_below"
+
+* sum the drain junction current of each bridge while its output is past a rail
+* The bridge's units are named with brackets, which the save command cannot take for a
+* device quantity, so the current is read from the kit's body resistor network (rbdb and
+* rbpd, 50 ohm each) around one unit, times 6 NMOS or 10 PMOS units. The NMOS junctions
+* inject into the substrate below vss, the PMOS junctions into their n-well above vdd.
+let drain_body = "m.xhalf_src.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#dbody"
+let inner_body = "m.xhalf_src.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#body"
+let inject_n_src = 6 * (0 - 2 * drain_body + inner_body) / 50 * (v(out_src) lt 0)
+let drain_body = "m.xhalf_src.xmp[0].msky130_fd_pr__pfet_g5v0d10v5#dbody"
+let inner_body = "m.xhalf_src.xmp[0].msky130_fd_pr__pfet_g5v0d10v5#body"
+let inject_p_src = 10 * (2 * drain_body - v(vdd) - inner_body) / 50 * (v(out_src) gt v(vdd))
+let drain_body = "m.xhalf_snk.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#dbody"
+let inner_body = "m.xhalf_snk.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#body"
+let inject_n_snk = 6 * (0 - 2 * drain_body + inner_body) / 50 * (v(out_snk) lt 0)
+let drain_body = "m.xhalf_snk.xmp[0].msky130_fd_pr__pfet_g5v0d10v5#dbody"
+let inner_body = "m.xhalf_snk.xmp[0].msky130_fd_pr__pfet_g5v0d10v5#body"
+let inject_p_snk = 10 * (2 * drain_body - v(vdd) - inner_body) / 50 * (v(out_snk) gt v(vdd))
+meas tran gate_p_src_peak max @m.xdrv_src.xmp13.msky130_fd_pr__pfet_g5v0d10v5[ibd] from=9.3u to=12.6u
+meas tran gate_p_snk_peak max @m.xdrv_snk.xmp13.msky130_fd_pr__pfet_g5v0d10v5[ibd] from=9.3u to=12.6u
+meas tran gate_n_src_peak max @m.xdrv_src.xmn23.msky130_fd_pr__nfet_g5v0d10v5[ibd] from=9.3u to=12.6u
+meas tran gate_n_snk_peak max @m.xdrv_snk.xmn23.msky130_fd_pr__nfet_g5v0d10v5[ibd] from=9.3u to=12.6u
+meas tran inject_n_src_peak max inject_n_src from=9.3u to=12.6u
+meas tran inject_n_snk_peak max inject_n_snk from=9.3u to=12.6u
+meas tran inject_p_src_peak max inject_p_src from=9.3u to=12.6u
+meas tran inject_p_snk_peak max inject_p_snk from=9.3u to=12.6u
+let peaks = vector(2)
+let peaks[0] = inject_n_src_peak
+let peaks[1] = inject_n_snk_peak
+let substrate_peak_ma = vecmax(peaks) * 1e3
+let peaks[0] = inject_p_src_peak
+let peaks[1] = inject_p_snk_peak
+let nwell_peak_ma = vecmax(peaks) * 1e3
+let peaks = vector(5)
+let peaks[0] = 0
+let peaks[1] = gate_p_src_peak
+let peaks[2] = gate_p_snk_peak
+let peaks[3] = gate_n_src_peak
+let peaks[4] = gate_n_snk_peak
+let driver_junction_peak_ma = vecmax(peaks) * 1e3
+echo "substrate_inject_peak_ma = $&substrate_peak_ma"
+echo "nwell_inject_peak_ma = $&nwell_peak_ma"
+echo "driver_junction_peak_ma = $&driver_junction_peak_ma"
+
+* integrate the injected charge over each edge, 200 ns from its input step
+meas tran charge_n_src_rise integ inject_n_src from=10.5u to=10.7u
+meas tran charge_n_src_fall integ inject_n_src from=11.75u to=11.95u
+meas tran charge_n_snk_rise integ inject_n_snk from=11.75u to=11.95u
+meas tran charge_n_snk_fall integ inject_n_snk from=10.5u to=10.7u
+meas tran charge_p_src_rise integ inject_p_src from=10.5u to=10.7u
+meas tran charge_p_src_fall integ inject_p_src from=11.75u to=11.95u
+meas tran charge_p_snk_rise integ inject_p_snk from=11.75u to=11.95u
+meas tran charge_p_snk_fall integ inject_p_snk from=10.5u to=10.7u
+let charges = vector(4)
+let charges[0] = charge_n_src_rise
+let charges[1] = charge_n_src_fall
+let charges[2] = charge_n_snk_rise
+let charges[3] = charge_n_snk_fall
+let substrate_charge = vecmax(charges)
+let charges[0] = charge_p_src_rise
+let charges[1] = charge_p_src_fall
+let charges[2] = charge_p_snk_rise
+let charges[3] = charge_p_snk_fall
+let nwell_charge = vecmax(charges)
+let substrate_charge_pc = substrate_charge * 1e12
+let nwell_charge_pc = nwell_charge * 1e12
+echo "substrate_inject_charge_pc = $&substrate_charge_pc"
+echo "nwell_inject_charge_pc = $&nwell_charge_pc"
 
 * average the driver current over one period
 meas tran drv_idd avg i(vdrv_src) from=9.3u to=11.8u
