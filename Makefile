@@ -73,7 +73,7 @@ test: netlist layout
 	@mkdir -p build/test
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in clusterd) cores=6 ;; *) cores=2 ;; esac; \
+	  case $$name in clusterd) cores=7 ;; *) cores=1 ;; esac; \
 	  echo "== signoff run $$config on $$cores cores, log in build/test/$$name.log"; \
 	  { signoff run $$config -j $$cores >build/test/$$name.log 2>&1; \
 	    echo $$? >build/test/$$name.status; } & \
