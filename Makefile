@@ -8,7 +8,7 @@ CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator 
          gate_driver bridge_half zero_cross mute_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/modulator.spice
 
-.PHONY: all netlist layout layout-png amp test power-up crossings plot clean
+.PHONY: all netlist layout layout-png amp test power-up crossings psrr plot clean
 
 all: netlist
 
@@ -46,6 +46,8 @@ layout-png: build/layout/modulator.gds
 
 # Run one block bench at every corner and keep its figures, failures too
 BLOCK_CORNERS := tt ss_hot ss_cold ff_cold
+comma := ,
+space := $(subst ,, )
 block-%: netlist
 	@mkdir -p results/blocks
 	@rm -f results/blocks/$*.txt
@@ -86,15 +88,12 @@ test: netlist layout
 
 # Record the power-up runs at every corner: dvdd late, vdd late, vdd dip
 POWER_UP_BENCHES := power_up power_up_vdd power_up_dip
-power-up: netlist
+power-up: netlist layout
 	@mkdir -p results/power_up
 	@for bench in $(POWER_UP_BENCHES); do \
-	  rm -f results/power_up/$$bench.txt; \
-	  for corner in $(BLOCK_CORNERS); do \
-	    echo "== $$bench at $$corner" | tee -a results/power_up/$$bench.txt; \
-	    { signoff sim $(CONFIG) $$bench --corner $$corner --out build/power_up 2>&1 \
-	      || echo "run failed: $$bench at $$corner"; } | tee -a results/power_up/$$bench.txt; \
-	  done; \
+	  echo "== $$bench at $(BLOCK_CORNERS)" | tee results/power_up/$$bench.txt; \
+	  { signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(BLOCK_CORNERS)) -j 4 \
+	      --out build/power_up 2>&1 || echo "run failed: $$bench"; } | tee -a results/power_up/$$bench.txt; \
 	done
 	@! grep -q "^run failed" results/power_up/*.txt
 
@@ -112,6 +111,15 @@ crossing-%: netlist
 	  { signoff sim crossings/crossings.toml $* --corner $$corner --out build/crossings/$* 2>&1 \
 	    || echo "run failed: $* at $$corner"; } | tee -a results/crossings/$*.txt; \
 	done
+
+# Record the whole amplifier's supply rejection over ten mismatch samples at typical
+psrr: netlist
+	@mkdir -p results
+	@{ signoff sim $(CONFIG) psrr --corner tt --samples 10 -j 4 --out build/psrr 2>&1 || echo "run failed: psrr at tt"; } \
+	  | tee results/psrr_tt.txt
+	@! grep -q "^run failed" results/psrr_tt.txt
+	@python3 scripts/psrr_summary.py build/psrr >build/psrr/summary.txt; status=$$?; \
+	  cat build/psrr/summary.txt | tee -a results/psrr_tt.txt; exit $$status
 
 # Plot two switching periods at tt
 plot: netlist

@@ -48,7 +48,12 @@ else
     meas tran held_max max vhigh from=$&t_2v to=$&t_ready
     meas tran t_low when v(vdd)=2 fall=1 from=80u
     let t_off = t_fall + 200n
-    meas tran off_max max vhigh from=$&t_off to=$&t_low
+    let off_max = 0
+    if t_low > t_off + 100n
+      meas tran off_max max vhigh from=$&t_off to=$&t_low
+    else
+      echo "power_up_vdd: supply_ready fell below 2 V of vdd, so there is no held window on the way down"
+    end
     meas tran t_2v_back when v(vdd)=2 rise=1 from=100u
     meas tran back_max max vhigh from=$&t_2v_back to=$&t_back
     let held_mv = max(held_max, max(off_max, back_max)) * 1e3

@@ -16,7 +16,7 @@ tran 5n 1.1m 0 20n
 
 * Take the output across the speaker's 8 ohm, which the 40 uH filters.
 * The raw bridge difference is a train of narrow pulses whose 1 kHz products over one
-* window read 70 to 150 uV even with no ripple, a floor that the loop itself never sees.
+* window read up to 160 uV with or without ripple, a floor that the loop itself never sees.
 * The window starts 40 us after the ripple so that its onset has died away.
 * The phase is taken from the ripple's own start.
 let vout = v(outp) - v(spk)

@@ -302,3 +302,56 @@ and 18 to 19 us at ss_hot. With en_bias raised 190 us after the ramp it gave
 2.5 us. Starting the first ramp at a carrier peak on a clock edge, which the
 sequencer's clocked en_bias makes possible, would remove most of this time;
 it is not built.
+
+Whole-amplifier PSRR read at its own floor
+------------------------------------------
+The first ``psrr`` bench took the 1 kHz products of the raw bridge
+difference over one 1 ms window. At tt it gave 56.2 to 90.8 dB over ten
+samples (``signoff sim signoff/clusterd.toml psrr --corner tt --samples 10``).
+In eight samples the 3 kHz products of the same runs were within 2 dB of the
+1 kHz ones, and in the other two they were larger. A run of sample 2 without
+ripple read 81 uV at 1 kHz. A second run of the same
+deck read 15.9 uV where the first had read 154.9 uV, because whole-amplifier
+runs do not repeat exactly and the idle loop magnifies the difference. In two
+probed runs, ota1's summing-node difference at 1 kHz was only 0.26 to
+0.52 uV, so the loop never saw that content. A 5 ns maximum step did not lower it. The
+bench now takes the output across the speaker's 8 ohm and prints the floor
+(2 to 5 kHz) beside ``psrr_db``. In the ten-sample run at tt the floor is
+still 72 to 81 dB at 200 mVpp. The supply rejection is therefore taken from
+the ``ota1_psrr`` bench, which is small-signal
+(``signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30``).
+
+Bridge average did not track vcm
+--------------------------------
+In a whole-amplifier run at tt (sample 1), the bridge's idle average carried
+0.434 of the supply ripple and vcm carried 0.501. The idle duty was 0.487 and
+fell with vdd. The 6.7 mV difference per 100 mV drives common-mode current
+through Rin and Rfb, and the ratio mismatch between the sides (one 50 kOhm
+unit for Rin) turns it into differential output. In the ``ota1_psrr`` bench at
+tt (30 samples) this gave 71.2 dB at 3 sigma, and 81.3 dB with the bridge at
+exactly vdd/2. With the network's resistor mismatch removed in a scratch
+copy, the bridge path rose from 56 to 100 dB to 103 to 134 dB. Rin and Rfb are
+now 16 units a side each (Rin four strings of four units, Rfb two strings of
+eight). The bench gives 77.7 dB at 3 sigma, and 78.3 dB over 100 samples.
+
+ota1's supply conversion left as it is
+--------------------------------------
+With the supply path alone, ota1 converts 85.6 dB at 3 sigma. This figure
+comes from scratch runs of the ``ota1_psrr`` circuit with one ripple path at a
+time, 100 samples at tt. Runs with mismatch on one group
+of devices at a time put it in the first-stage loads and cascodes. Through the
+ib line, the loads alone give 89.8 dB. These changes were tried:
+
+- Longer MB1 and MB2 (L = 8 um) gained 1 dB.
+- A longer MB4 gained 0.4 dB.
+- vcasc raised by 0.2 V lost 2.5 dB.
+- Loads at L = 20 um sat in triode (bp 0.39 V) and lost 3.5 dB.
+
+None is kept, because the network sets the figure.
+
+Block bench latched at a rail
+-----------------------------
+The first ``ota1_psrr`` bench closed its ideal loop with the wrong sign, and
+the operating point put both integrator outputs 5 V apart. The bridge side
+now takes +kpwm/2 of int2's difference on fbb and -kpwm/2 on fba, and every
+sample's operating point holds the output at a few mV.

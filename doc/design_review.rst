@@ -115,7 +115,70 @@ is not built yet are also listed in ``signoff/pending``.
      - A fixed-seed mismatch bench of ota1 with its resistor network and a
        tracking vcm must measure the supply-to-differential conversion, and
        the model must use its 3 sigma value.
-     - not built yet (model), listed
+     - ``ota1_psrr`` block bench (30 fixed-seed samples); the model is not
+       built yet, listed
+   * - 13
+     - With en_bias low every bias line is cut and both comparator outputs
+       float, while en_switch high lets the drivers follow them. Opposite
+       states put the supply across the speaker.
+     - blocks the specification
+     - enable_gate, in the vdd domain, passes en_switch to both drivers only
+       while en_bias is high.
+     - own row ``enable_guard`` at every corner (en_bias low, en_switch and
+       en_loop high, a DC input): both outputs stay within 10 mV of vss
+   * - 14
+     - The carrier's centring loop is second order and its margin came from a
+       scratch run; its self-biased cascode bias starts through a leak and was
+       shown only from an initial condition near the final state.
+     - likely to miss a row
+     - The loop gain is measured by current injection at the carrier node,
+       with both comparators and the drawn wiring as load. The start is run
+       from a cold supply ramp with the real bias, level shifters and
+       vcm_ref, and no initial condition.
+     - ``carrier_loop`` and ``startup`` rows at every corner, on the
+       extracted core; make crossings
+   * - 15
+     - Supply rejection with mismatch at tt fell to 53 to 78 dB over fixed-seed
+       samples, so the 3 sigma figure misses 65 dB.
+     - misses a row
+     - The ``ota1_psrr`` bench found the resistor ratio between the sides
+       dominant, not ota1: the bridge's idle average moves with the supply
+       unlike vcm, and the ratio mismatch converts the difference. Rin and Rfb
+       are now 16 units a side.
+     - ``ota1_psrr`` (30 samples, 3 sigma prediction); ``make psrr`` (whole
+       amplifier, ten samples, recorded)
+   * - 16
+     - THD at 1 kHz and 0.25 W has flat odd harmonics near -80 dBc and a
+       burst at each load-current zero crossing, scaling with the dead time;
+       0.049 % at ss_hot with a 2 ns step reaches the limit.
+     - misses a row
+     - The delay elements of the gate driver are removed, so the dead time is
+       what the gate sensing gives.
+     - ``dead_time`` bench at every corner and crossing; ``make thd`` (tt and
+       ss_hot, 2 ns step, recorded)
+   * - 17
+     - At ff_cold and 5.5 V the outputs go 1.4 V past the rails for 2 to 3 ns
+       per edge and gp rises 0.8 V above vdd.
+     - costs margin
+     - The ``dead_time`` bench prints the largest gate-source and
+       drain-source voltages of the bridge and final driver devices and the
+       injected charge per edge.
+     - ``dead_time`` bench at every corner (make block-dead_time)
+   * - 18
+     - No bench measures the outer switching loop, and a 5 kHz tone showed
+       less suppression of its third harmonic than the plan's loop gain at
+       15 kHz implies.
+     - likely to miss a row
+     - The loop gain is measured by a differential injection between each
+       bridge output and its feedback tap, one frequency a run.
+     - ``make loop-gain`` (tt, ss_hot and ff_cold, recorded)
+   * - 19
+     - The gain spreads from 3.96 to 4.04 over the crossings.
+     - costs margin
+     - Traced to the solver's edge-timing error at a 20 ns step over eight
+       switching periods; with a 2 ns step the same runs agree within 0.2 %.
+       The kit's res_high_po model has no voltage coefficient.
+     - design notes (gain spread over the crossings); make crossings (loop)
 
 The longest CI run is the 1 ms tone, which must start first. The 30 offset
 samples are whole-amplifier runs of 75 us each.

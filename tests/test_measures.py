@@ -97,6 +97,15 @@ def test_offset():
     expect("offset_known.cir", "offset.sp", {"offset_mv": (10.0, 0.005)})
 
 
+def test_psrr():
+    # 10 uV across the speaker against 0.1 V of ripple is 80 dB
+    expect("psrr_known.cir", "psrr.sp", {"psrr_db": (80.0, 0.001), "cm_diff_1k_mv": (3.0, 0.001)})
+
+
+def test_psrr_truncated_fails():
+    stopped_early("psrr_known.cir", "psrr.sp", "tran 5n 1.1m", "tran 5n 0.6m", "psrr_db")
+
+
 def main():
     tests = [(name, test) for name, test in globals().items()
              if name.startswith("test_") and callable(test)]

@@ -23,37 +23,79 @@ closed-loop gain is 4, set by res_high_po ratios.
 
 ## Results
 
-Every figure below is on the schematic (no block is drawn yet), from the
-whole amplifier on transistors, except the stability bench, which holds the
-integrators and the vcm buffer with their loads. The figures come from one
-`signoff run signoff/clusterd.toml` (through `bash .ci/run`) on this
-machine, and `signoff sim signoff/clusterd.toml BENCH --corner CORNER`
-repeats any one of them.
+The figures below come from one run of `bash .ci/run` on a clean clone
+(commit 2acfab1, 8 cores), which runs `signoff run` on
+`signoff/clusterd.toml` and `signoff/modulator.toml` side by side.
+`signoff sim signoff/clusterd.toml BENCH --corner CORNER` repeats any one of
+them. The modulator core (carrier and both comparators) is drawn, and every
+bench that holds it simulates its extracted netlist (capacitance only). The
+other blocks are simulated from their schematics, so the whole-amplifier rows
+are mixed: schematic blocks around the extracted core. The stability row is
+schematic alone.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Output power at 1 kHz (mW) | at least 240 | 248.4 | | | | tone |
-| Closed-loop gain (V/V) | 3.92 to 4.08 | 4.010 | 3.989 | 4.017 | 4.014 | loop |
-| Switching frequency (kHz) | 396 to 404 | 400.0 | 400.1 | 400.1 | 400.0 | loop |
-| Efficiency at 2 V DC (%) | at least 80 | 90.4 | 87.3 | 91.4 | 92.3 | efficiency |
-| Idle supply current (mA) | at most 3.5 | 1.18 | | | | idle |
-| Output offset, 3 sigma of 30 samples (mV) | at most 25 | 14.2 | | | | offset |
-| int1 phase margin (deg) | at least 55 | 84.9 | 84.7 | 98.9 | 84.8 | stability |
-| int2 phase margin (deg) | at least 55 | 91.0 | 91.1 | 98.2 | 90.8 | stability |
-| int1 CMFB phase margin (deg) | at least 55 | 78.4 | 79.8 | 80.9 | 76.9 | stability |
-| int2 CMFB phase margin (deg) | at least 55 | 74.0 | 76.0 | 77.0 | 71.9 | stability |
-| vcm buffer phase margin (deg) | at least 55 | 84.0 | 85.3 | 84.6 | 82.7 | stability |
-| vcm ripple while switching (mVpp) | | 3.2 | 3.0 | 1.6 | 4.3 | loop (printed, no row) |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| Output power at 1 kHz (mW) | at least 240 | 248.4 | | | | tone | extracted core |
+| Closed-loop gain (V/V) | 3.92 to 4.08 | 4.039 | 4.032 | 4.012 | 4.006 | loop | extracted core |
+| Switching frequency (kHz) | 396 to 404 | 400.1 | 399.9 | 399.9 | 400.0 | loop | extracted core |
+| Efficiency at 2 V DC (%) | at least 80 | 90.4 | 87.3 | 91.4 | 92.3 | efficiency | extracted core |
+| Idle supply current (mA) | at most 3.5 | 1.19 | | | | idle | extracted core |
+| Output offset, 3 sigma of 30 samples (mV) | at most 25 | 17.0 | | | | offset | extracted core |
+| int1 phase margin (deg) | at least 55 | 83.3 | 83.1 | 97.1 | 83.2 | stability | schematic |
+| int2 phase margin (deg) | at least 55 | 91.0 | 91.1 | 98.2 | 90.8 | stability | schematic |
+| int1 CMFB phase margin (deg) | at least 55 | 78.2 | 79.6 | 80.7 | 76.8 | stability | schematic |
+| int2 CMFB phase margin (deg) | at least 55 | 74.0 | 76.0 | 77.0 | 71.9 | stability | schematic |
+| vcm buffer phase margin (deg) | at least 55 | 84.0 | 85.3 | 84.6 | 82.7 | stability | schematic |
+| Carrier centring phase margin (deg) | at least 55 | 65.8 | 67.8 | 63.0 | 64.4 | carrier_loop | extracted core |
+| Carrier start from en_bias (us) | at most 20 | 13.5 | 18.5 | 13.5 | 11.0 | startup | extracted core |
+| Output with en_bias low (mV, own row) | at most 10 | 0.0003 | 0.0004 | 0.0003 | 0.0004 | enable_guard | extracted core |
+| Core switching frequency (kHz), outa / outb | 396 to 404 | 400.0 / 400.0 | 399.6 / 400.0 | 399.9 / 400.3 | 400.3 / 400.0 | core (modulator) | extracted core |
 
-THD+N, PSRR, the model's agreement with the transistors and the idle noise
-belong to the loop model, which is not built yet. The sequencer, the drawn
-modulator core and the datasheet are not built yet either. Everything that is
-not built or not met stands in `signoff/pending` with its reason.
+The drawn core passes Magic's and KLayout's DRC with no error and matches its
+schematic in LVS; it measures 270.6 by 287.1 um (77,807 um2).
 
-The power-up run with dvdd 50 us after vdd (`make power-up`, tt) keeps both
-outputs within 2.4 uV of vss once vdd passes 2 V, with no difference between
-them. Below 2 V no device can turn on, and both outputs float together to at
-most 0.58 V. The record is in `results/power_up_tt.txt`.
+![Drawn modulator core](doc/modulator_layout.png)
+
+The layout plot is made by `make layout-png`. THD+N, PSRR, the model's
+agreement with the transistors and the idle noise belong to the loop model,
+which is not built yet, and neither is the sequencer. Everything that is not
+built or not met stands in `signoff/pending` with its reason.
+
+### Recorded runs
+
+Runs too long for CI are make targets whose output is kept in `results/`,
+failures too.
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at eight crossings of the ranges (`crossings/crossings.toml`) | `results/crossings/` |
+| `make power-up` | dvdd 50 us late, vdd late with every enable high, and a vdd dip to 3 V, at four corners | `results/power_up/` |
+| `make psrr` | the whole amplifier at tt with 200 mVpp of 1 kHz ripple, ten mismatch samples | `results/psrr_tt.txt` |
+| `make thd` | the 1 kHz tone at tt and ss_hot with a 2 ns maximum step | `results/thd.txt` |
+| `make loop-gain` | the switching loop's gain by injection at tt, ss_hot and ff_cold | `results/loop_gain.txt` |
+| `make block-NAME` | one block bench at four corners | `results/blocks/` |
+
+Figures of the recorded runs:
+
+- Crossings: every row that a crossing bench carries is met at all eight
+  crossings (gain 3.958 to 4.028 in the loop bench at a 20 ns step). The
+  dead_time bench stops with "timestep too small" at some crossings at its
+  fine step limits; see the design notes.
+- Power-up (extracted core): with dvdd 50 us late, or vdd late with every
+  enable high, both outputs stay within 5 uV of vss once vdd passes 2 V, and
+  within 0.7 mV while vdd falls from 200 ns after supply_ready drops. Below
+  2 V no device can turn on and both outputs float together to at most
+  0.67 V. supply_ready rises at 3.51 V at tt (2.78 V at ss_hot, 4.12 V at
+  ss_cold, 3.90 V at ff_cold) and falls at 2.86 V at tt (1.38 V at ss_hot,
+  3.57 V at ss_cold, 3.37 V at ff_cold). In the dip to 3 V it falls at tt,
+  ss_cold and ff_cold, and the bridge is held at vss until it rises again; at
+  ss_hot it stays high and the amplifier keeps switching through the dip.
+- PSRR (`make psrr`, tt, 200 mVpp at 1 kHz): 70.9 to 86.9 dB over ten
+  samples, 66.0 dB at 3 sigma, with every sample at its own measurement
+  floor (72 to 81 dB), so these are lower bounds. The small-signal
+  `ota1_psrr` bench predicts 77.7 dB at 3 sigma over 30 samples
+  (`signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30`).
+THD_FIGURES
 
 ![Carrier, second integrator and bridge outputs at tt](doc/waves_tt.png)
 
@@ -77,11 +119,11 @@ bash .ci/run
 ```
 
 `make amp` runs the loop, efficiency and idle benches at tt in about
-three minutes each. `.ci/run` netlists every leaf cell, runs the known-answer
-tests of the bench measures (`python3 tests/test_measures.py`), prints the
-open items and runs `signoff run` on each configuration in `signoff/`. On this
-machine (8 cores) it took about 26 minutes, most of it the 1 ms tone run,
-which takes about 25 to 31 minutes on one core.
+three minutes each. `.ci/run` netlists every leaf cell, draws the modulator
+core (`make layout`), runs the tests in `tests/` (the known-answer tests of
+the bench measures, and those of the THD and PSRR scripts), prints the open
+items and runs `signoff run` on each configuration in `signoff/` side by side.
+On this machine (8 cores) it took 20 minutes, most of it the 1 ms tone run.
 
 ## Sign-off
 
@@ -103,9 +145,13 @@ SIGNOFF FAIL or ERROR fails CI.
 | clk | input | dvdd | 400 kHz, 50 % duty |
 | en_bias, en_switch, en_loop, unmute | input | dvdd | active high, low is safe |
 | zc | output | dvdd | high while inp is above inn |
+| supply_ready | output | dvdd | high while vdd is above its threshold (rising 3.5 V, falling 2.9 V at tt), low while vdd is absent |
 | outp, outn | output | 0 to vdd | bridge outputs to the speaker |
 
-Raise en_bias first and allow about 20 us for the carrier to centre. Then
+The bridge is held at vss until dvdd, iref and vdd above the supply_ready
+threshold are all present, and en_switch reaches the drivers only while
+en_bias is high. Raise en_bias first and allow 20 us for the carrier to
+centre. Then
 raise en_switch and en_loop together with unmute low, and raise unmute once
 the loop has settled. The benches use 10 us, 30 us and 35 us from the start
 of the supply ramp.
@@ -115,12 +161,14 @@ of the supply ramp.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem schematics of the leaf cells |
-| `spice/` | hand-written SPICE above them: integrators, modulator, clusterd_amp |
+| `spice/` | hand-written SPICE above them: integrators, modulator, clusterd_loop and clusterd_amp |
+| `layout/` | the Magic script that draws the modulator core |
+| `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `benches/` | ngspice decks of the whole amplifier, the stability bench and the block benches (`benches/blocks/`) |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `results/` | recorded block-bench and power-up runs (`make block-NAME`, `make power-up`) |
+| `signoff/` | the sign-off configurations of the amplifier and the drawn core, the locked limits and the open items |
+| `results/` | recorded runs (block benches, crossings, power-up, PSRR, THD, loop gain) |
 | `doc/` | design review, design notes and plots |
-| `scripts/` | the plot script |
-| `tests/` | known-answer tests of the bench measures, with their circuits in `tests/cases/` |
+| `scripts/` | the THD, PSRR-summary and loop-gain scripts, and the plot scripts |
+| `tests/` | tests of the bench measures and scripts, their circuits in `tests/cases/`, and the planted faults in `tests/faults/` |
 
-The plot script needs numpy and matplotlib (`pip install -r requirements.txt`).
+The THD script needs numpy and the waveform plot matplotlib (`pip install -r requirements.txt`); the layout plot runs with `$PYTHON_EXE`, which has the klayout module.
