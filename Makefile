@@ -8,7 +8,7 @@ CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator 
          gate_driver bridge_half zero_cross mute_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/modulator.spice
 
-.PHONY: all netlist layout layout-png amp test power-up crossings psrr plot clean
+.PHONY: all netlist layout layout-png amp test power-up crossings psrr thd loop-gain plot clean
 
 all: netlist
 
@@ -120,6 +120,23 @@ psrr: netlist
 	@! grep -q "^run failed" results/psrr_tt.txt
 	@python3 scripts/psrr_summary.py build/psrr >build/psrr/summary.txt; status=$$?; \
 	  cat build/psrr/summary.txt | tee -a results/psrr_tt.txt; exit $$status
+
+# Record the 1 kHz distortion at tt and ss_hot, and the same period at half the step
+thd: netlist
+	@mkdir -p results
+	@{ signoff sim $(CONFIG) thd --corner tt,ss_hot -j 2 --out build/thd 2>&1 \
+	  || echo "run failed: thd"; } >results/thd.txt & \
+	{ signoff sim $(CONFIG) thd --corner ss_hot --at max_step=1n --at periods=1 -j 1 \
+	  --out build/thd_fine 2>&1 || echo "run failed: thd with a 1 ns step"; } >results/thd_fine.txt & \
+	wait
+	@cat results/thd.txt results/thd_fine.txt
+	@! grep -q "^run failed" results/thd.txt results/thd_fine.txt
+
+# Record the switching loop gain at tt, ss_hot and ff_cold
+loop-gain: netlist
+	@mkdir -p results
+	@python3 scripts/loop_gain.py -j 3 >results/loop_gain.txt; status=$$?; \
+	  cat results/loop_gain.txt; exit $$status
 
 # Plot two switching periods at tt
 plot: netlist

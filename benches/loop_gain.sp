@@ -1,11 +1,13 @@
 clusterd switching loop gain by injection
 .param t_dvdd=0 t_bias=10u t_loop=30u t_unmute=35u
 .param ripple_pk=0 ripple_hz=1k t_ripple=0
-.param inj_pk=0.25 inj_hz=15k t_inj=50u
+.param inj_hz=15k t_inj=50u inj_pk={inj_hz < 4.5k ? 1 : 0.25}
 .param t_vdd=0 t_dip=1 v_dip=3
 .include $ROOT/benches/amp_harness.spice
 
 * input held at vcm
+* The injection is 1 V below 4.5 kHz, where the loop holds the output to it and fb is
+* only the injection over the loop gain, and 0.25 V above, where 0.5 V compressed.
 vsrcp srcp vcm 0
 vsrcn srcn vcm 0
 

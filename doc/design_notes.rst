@@ -355,3 +355,111 @@ The first ``ota1_psrr`` bench closed its ideal loop with the wrong sign, and
 the operating point put both integrator outputs 5 V apart. The bridge side
 now takes +kpwm/2 of int2's difference on fbb and -kpwm/2 on fba, and every
 sample's operating point holds the output at a few mV.
+
+Dead time was not what limited the distortion
+---------------------------------------------
+Transistor runs of the 1 kHz tone at 0.25 W with a 2 ns step gave 0.029 % THD
+at tt and 0.049 % at ss_hot before the ``thd`` bench existed, with odd
+harmonics near -75 to -80 dBc up to H19 and a burst at each zero crossing.
+The dead time was then 3.1 to 5.0 ns (``dead_time`` bench), set by a
+res_high_po and MIM delay on each "other device is off" signal. The delays
+were removed, which brought the dead time to 0.59 to 1.28 ns over the corners.
+The ``thd`` bench then gave 0.032 % at tt and 0.041 % at ss_hot (2 ns step,
+two periods, ``signoff sim signoff/clusterd.toml thd --corner tt,ss_hot``),
+and 0.039 % at ss_hot with a 1 ns step over one period against 0.041 % over
+the same period at 2 ns. Referred back through the measured loop gain, the
+remaining error near the zero crossings is roughly 50 times the dead-time
+error of the new driver, so it comes from elsewhere in the loop.
+
+Plain gate sensing overlapped at ff_cold
+----------------------------------------
+With the delays removed and the 2/0.5 sensing loads kept, the ``dead_time``
+bench at ff_cold gave -0.24 ns on the sourcing half's rising edge, that is
+0.45 ns of overlap. The 2/0.5 pull-up let n_off rise while gn was still about
+0.5 V above the NMOS threshold. MP4 and MN5 are now 2/2, so each sensing
+inverter trips close to its device's threshold. The shortest dead time is
+then 0.59 ns (ff_cold), with no overlap at any corner or crossing.
+
+Dead-time bench step too coarse
+-------------------------------
+The ``dead_time`` bench ran with ngspice's default step limit, which took
+steps of about 0.4 ns across the edges. At ff_cold a 50 ps limit moved the
+dead time from 0.49 to 0.59 ns, the lift of gp above vdd from 0.18 to 0.82 V
+and the output overshoot from 1.56 to 1.78 V. With fine steps some corners stop
+with "timestep too small" at the sinking half's rising edge, and which step
+passes varies from corner to corner (tt failed at 50 and 200 ps, ff_cold at 50
+and 100 ps, ss_cold_hv and fs_cold at 50, 100 and 200 ps). Gear integration
+failed as well. The bench now tries 100, 50, 200, 150 and 70 ps in turn, then
+1 ns, and prints the step that passed as ``max_step_ps``.
+
+Bridge junction current could not be probed by name
+---------------------------------------------------
+The bridge units are named with brackets (``XMN[0]``), and ``save`` does not
+accept a device quantity such as ``[ibd]`` under such a name. Copies of one
+unit driven from ideal copies of the output stopped the transient with
+"timestep too small" at their controlling sources. The ``dead_time`` bench now
+saves the internal body nodes of one unit, which can be named in quotes, and
+takes the junction current through the kit's 50 ohm rbdb and rbpd.
+
+Gate lift above the rail read low
+---------------------------------
+At the 1 ns step the ``dead_time`` bench showed gp 0.18 V above vdd at
+ff_cold. With fine steps it is 0.75 to 0.85 V at every corner, for the old
+driver as well (0.73 V at ss_cold). The final pull-up MP13 then sees 5.8 V
+from gate to its drain at tt and 6.2 V at ff_cold, above the kit's 5.5 V, and
+gn 0.5 V below vss gives MN23 the same. This is open.
+
+Loop-gain injection compressed at 0.5 V
+---------------------------------------
+In the ``loop_gain`` bench at tt and 100 kHz, a 0.5 V differential injection
+gave 2.5 dB of loop gain, while 0.25 V and 0.1 V gave 4.9 dB within 0.05 dB
+and 3 deg of each other. At 1 kHz, 0.25 V left only 0.1 mV at the feedback
+taps, and the phase read -215 deg. The bench injects 0.25 V from 5 kHz up and
+1 V below, where the loop holds the output to the injection.
+
+Outer loop crosses over higher than planned
+-------------------------------------------
+The ``loop_gain`` bench (``python3 scripts/loop_gain.py CORNER``) gives a
+crossover of 167 kHz with 66.8 deg of phase margin at tt, 111 kHz and 75.7 deg
+at ss_hot, and 240 kHz and 57.3 deg at ff_cold, against the planned 100, 75
+and 130 kHz near 70 deg. The gain at 15 kHz is 26.4 dB at tt, about 3 dB above
+the plan's hand figure.
+
+More loop gain at the harmonics (attempt 2)
+-------------------------------------------
+With the dead time cut, the ``thd`` bench still gave 0.041 % at ss_hot. A copy
+of integrator2 with 12 instead of 20 capacitor units a side raises the loop
+gain below the zero by 4.4 dB and moves the zero from 29 to 49 kHz. One period
+at ss_hot with a 2 ns step then gave 0.023 % against 0.041 % over the same
+period, with the OTA phase margins unchanged (``stability`` bench) and the
+outer loop at tt moved from 167 kHz and 66.8 deg to about 176 kHz and 60 deg
+(``loop_gain`` bench). It was not adopted, because the margin at ff_cold
+(57 deg) would fall to about 52 deg and tt was not run with it.
+
+Distortion attempts at ss_hot
+-----------------------------
+The goal was a transistor THD at ss_hot of at most half the specification's
+0.05 %. Attempt 1 is the shorter dead time above: 0.041 % at ss_hot and
+0.032 % at tt (``thd`` bench, 2 ns step, two periods). Attempt 2 raised the
+loop gain below the second integrator's zero by 4.4 dB, with C2 at 12 units a
+side instead of 20, which moves the zero from 29 to 49 kHz. In a copy of the
+bench (one period at ss_hot, 2 ns step) it gave 0.023 % against 0.041 % over
+the same period, but the outer loop's phase margin at tt fell from 66.8 to
+about 60 deg, and the ``loop_gain`` runs put ff_cold at 57.3 deg already
+before the change. It is not adopted, because the ff_cold margin with the
+smaller C2, the tt run and the second period were not run. No third attempt
+was made. The transistor figure therefore stands at 0.041 % at ss_hot and is
+listed in ``signoff/pending``.
+
+
+supply_ready hysteresis grows when hot
+--------------------------------------
+In ``make power-up`` (``power_up_vdd`` at four corners) supply_ready rises at
+2.78 to 4.12 V and falls at 1.38 to 3.57 V, with the lowest thresholds and
+the widest hysteresis (1.4 V) at ss_hot. Both sense devices trip in weak
+inversion, so their threshold follows Vth and its temperature coefficient,
+and the pull-down added by M12 counts for more when hot. The rising threshold
+stays below the 4.5 V operating range at every corner. Below 2 V no output
+device can turn on, so the low falling threshold at ss_hot does not let the
+bridge drive the speaker, but a reference that does not follow Vth would hold
+the thresholds much closer; it is not built.

@@ -155,7 +155,9 @@ is not built yet are also listed in ``signoff/pending``.
      - The delay elements of the gate driver are removed, so the dead time is
        what the gate sensing gives.
      - ``dead_time`` bench at every corner and crossing; ``make thd`` (tt and
-       ss_hot, 2 ns step, recorded)
+       ss_hot, 2 ns step, recorded): 0.032 % at tt and 0.041 % at ss_hot, so
+       the goal of half the limit is not met yet and stands in
+       ``signoff/pending``
    * - 17
      - At ff_cold and 5.5 V the outputs go 1.4 V past the rails for 2 to 3 ns
        per edge and gp rises 0.8 V above vdd.
@@ -163,7 +165,9 @@ is not built yet are also listed in ``signoff/pending``.
      - The ``dead_time`` bench prints the largest gate-source and
        drain-source voltages of the bridge and final driver devices and the
        injected charge per edge.
-     - ``dead_time`` bench at every corner (make block-dead_time)
+     - ``dead_time`` bench at every corner (make block-dead_time); with a fine
+       step the final driver sees up to 6.2 V from gate to channel, above the
+       kit's 5.5 V, which stands in ``signoff/pending``
    * - 18
      - No bench measures the outer switching loop, and a 5 kHz tone showed
        less suppression of its third harmonic than the plan's loop gain at
@@ -171,7 +175,8 @@ is not built yet are also listed in ``signoff/pending``.
      - likely to miss a row
      - The loop gain is measured by a differential injection between each
        bridge output and its feedback tap, one frequency a run.
-     - ``make loop-gain`` (tt, ss_hot and ff_cold, recorded)
+     - ``make loop-gain`` (tt, ss_hot and ff_cold, recorded): crossover 167,
+       111 and 240 kHz with 66.8, 75.7 and 57.3 deg of phase margin
    * - 19
      - The gain spreads from 3.96 to 4.04 over the crossings.
      - costs margin

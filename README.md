@@ -95,7 +95,15 @@ Figures of the recorded runs:
   floor (72 to 81 dB), so these are lower bounds. The small-signal
   `ota1_psrr` bench predicts 77.7 dB at 3 sigma over 30 samples
   (`signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30`).
-THD_FIGURES
+- THD at 1 kHz and 0.25 W on transistors (`make thd`, speaker current, 2 ns
+  step, two periods, no ripple): THD+N 0.032 % at tt and 0.041 % at ss_hot,
+  odd harmonics -74 to -86 dBc from H3 to H19; 0.039 % at ss_hot with a 1 ns
+  step over one period. The goal of half the specification's limit at ss_hot
+  is not met yet; the design notes record the attempts.
+- Loop gain (`make loop-gain`, injection between each bridge output and its
+  feedback tap): crossover 167 kHz with 66.8 deg of phase margin at tt,
+  111 kHz and 75.7 deg at ss_hot, 240 kHz and 57.3 deg at ff_cold; 26.4,
+  20.9 and 33.0 dB of loop gain at 15 kHz.
 
 ![Carrier, second integrator and bridge outputs at tt](doc/waves_tt.png)
 
