@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from runner import run_tests
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
@@ -107,21 +109,7 @@ def test_psrr_truncated_fails():
 
 
 def main():
-    tests = [(name, test) for name, test in globals().items()
-             if name.startswith("test_") and callable(test)]
-    passed = failed = 0
-    for name, test in tests:
-        print(f"running {name}", flush=True)
-        try:
-            test()
-        except Exception as problem:
-            failed += 1
-            print(f"FAIL {name}: {problem}", flush=True)
-        else:
-            passed += 1
-            print(f"ok   {name}", flush=True)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_tests(globals())
 
 
 if __name__ == "__main__":

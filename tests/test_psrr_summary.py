@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import psrr_summary  # noqa: E402
 
+from runner import run_tests
+
 # Conversions of 1e-4, 2e-4 and 2e-4 have an rms of 1.732e-4, so 3 sigma is 5.196e-4.
 KNOWN = [80.0, 73.979400086720375, 73.979400086720375]
 KNOWN_3SIGMA = -20 * math.log10(3 * math.sqrt((1e-8 + 4e-8 + 4e-8) / 3))
@@ -106,21 +108,7 @@ def test_missing_folder_fails():
 
 
 def main():
-    tests = [(name, test) for name, test in globals().items()
-             if name.startswith("test_") and callable(test)]
-    passed = failed = 0
-    for name, test in tests:
-        print(f"running {name}", flush=True)
-        try:
-            test()
-        except Exception as problem:
-            failed += 1
-            print(f"FAIL {name}: {problem}", flush=True)
-        else:
-            passed += 1
-            print(f"ok   {name}", flush=True)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_tests(globals())
 
 
 if __name__ == "__main__":
