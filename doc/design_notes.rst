@@ -390,7 +390,11 @@ with "timestep too small" at the sinking half's rising edge, and which step
 passes varies from corner to corner (tt failed at 50 and 200 ps, ff_cold at 50
 and 100 ps, ss_cold_hv and fs_cold at 50, 100 and 200 ps). Gear integration
 failed as well. The bench now tries 100, 50, 200, 150 and 70 ps in turn, then
-1 ns, and prints the step that passed as ``max_step_ps``.
+1 ns, and prints the step that passed as ``max_step_ps``. Because signoff voids a run
+after any ngspice error, a corner whose first step stops is still reported
+as failed (ss_cold_hv, fs_hot, fs_cold and ff_cold_highrc in
+``signoff sim crossings/crossings.toml dead_time``); those crossings are
+listed as not recorded.
 
 Bridge junction current could not be probed by name
 ---------------------------------------------------
