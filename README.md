@@ -24,7 +24,7 @@ closed-loop gain is 4, set by res_high_po ratios.
 ## Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone
-(commit 2acfab1, 8 cores), which runs `signoff run` on
+(commit 0d8d94a, 8 cores), which runs `signoff run` on
 `signoff/clusterd.toml` and `signoff/modulator.toml` side by side.
 `signoff sim signoff/clusterd.toml BENCH --corner CORNER` repeats any one of
 them. The modulator core (carrier and both comparators) is drawn, and every
@@ -131,7 +131,7 @@ three minutes each. `.ci/run` netlists every leaf cell, draws the modulator
 core (`make layout`), runs the tests in `tests/` (the known-answer tests of
 the bench measures, and those of the THD and PSRR scripts), prints the open
 items and runs `signoff run` on each configuration in `signoff/` side by side.
-On this machine (8 cores) it took 20 minutes, most of it the 1 ms tone run.
+On this machine (8 cores) it took 12 minutes, most of it the 1 ms tone run and the offset samples.
 
 ## Sign-off
 
