@@ -2,17 +2,17 @@
 """Switching loop gain from the injection runs."""
 import argparse
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from figures import parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/clusterd.toml"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 FREQUENCIES_KHZ = [1, 3, 5, 15, 30, 60, 100, 150, 200]
 REPORTED_KHZ = [1, 3, 5, 15]
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
 
 def run_folder(corner):
@@ -37,14 +37,7 @@ def read_points(corner):
         if "inj_pk" in log.parent.name:
             print(f"progress: {log.parent.name} is a linearity check, left out of the table")
             continue
-        figures = {}
-        for line in log.read_text(errors="replace").splitlines():
-            found = FIGURE.match(line.strip())
-            if found:
-                try:
-                    figures[found.group(1)] = float(found.group(2))
-                except ValueError:
-                    pass
+        figures = parse_figures(log.read_text(errors="replace"))
         if not {"inj_khz", "loop_gain_re", "loop_gain_im"} <= figures.keys():
             print(f"progress: {log.parent.name} has no complete result")
             continue

@@ -9,9 +9,11 @@ from pathlib import Path
 
 from runner import run_tests
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from figures import parse_figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
 
 def control_block(bench):
@@ -32,14 +34,7 @@ def run(case, bench, edit=None):
         path.write_text(deck)
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
                                 capture_output=True, text=True, timeout=600)
-    figures = {}
-    for line in result.stdout.splitlines():
-        found = FIGURE.match(line.strip())
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                pass
+    figures = parse_figures(result.stdout)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if "error" in line.lower()]
     return figures, errors
