@@ -59,13 +59,13 @@ C {lab_pin.sym} 2120 270 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 330 0 1 {name=l30 sig_type=std_logic lab=n_off}
 C {lab_pin.sym} 2080 300 0 0 {name=l31 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2120 300 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {2/2, weak pull-up of n_off} 2040 350 0 0 0.2 0.2 {}
+T {2/2, weak and long so that n_off rises only once gn is near the NMOS threshold} 2040 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 600 0 0 {name=MN5 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 1 {name=l38 sig_type=std_logic lab=p_on}
 C {lab_pin.sym} 1420 630 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 600 0 0 {name=l40 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1420 600 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {2/2, weak pull-down of p_on} 1340 650 0 0 0.2 0.2 {}
+T {2/2, weak and long so that p_on falls only once gp is near vdd less the PMOS threshold} 1340 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 600 0 0 {name=MP5 L=0.5 W=24 nf=2 mult=1 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 630 0 1 {name=l43 sig_type=std_logic lab=p_on}
