@@ -153,7 +153,7 @@ SIGNOFF FAIL or ERROR fails CI.
 | clk | input | dvdd | 400 kHz, 50 % duty |
 | en_bias, en_switch, en_loop, unmute | input | dvdd | active high, low is safe |
 | zc | output | dvdd | high while inp is above inn |
-| supply_ready | output | dvdd | high while vdd is above its threshold (rising 3.5 V, falling 2.9 V at tt), low while vdd is absent |
+| supply_ready | output | dvdd | high while vdd is above its threshold (rising 3.5 V, falling 2.9 V at tt in `make power-up`), low while vdd is absent |
 | outp, outn | output | 0 to vdd | bridge outputs to the speaker |
 
 The bridge is held at vss until dvdd, iref and vdd above the supply_ready
