@@ -53,8 +53,11 @@ block-%: netlist
 	@rm -f results/blocks/$*.txt
 	@for corner in $(BLOCK_CORNERS); do \
 	  echo "== $* at $$corner" | tee -a results/blocks/$*.txt; \
-	  { signoff sim $(CONFIG) $* --corner $$corner 2>&1 || echo "run failed: $* at $$corner"; } \
-	    | tee -a results/blocks/$*.txt; \
+	  { signoff sim $(CONFIG) $* --corner $$corner --out build/blocks/$* 2>&1 \
+	    || echo "run failed: $* at $$corner"; } | tee -a results/blocks/$*.txt; \
+	  log=build/blocks/$*/spec/$*/$$corner/run.log; \
+	  if [ -f $$log ]; then echo "-- every figure that the bench printed:"; \
+	    grep -E '^[A-Za-z0-9_]+ = ' $$log; fi >>results/blocks/$*.txt; \
 	done
 	@! grep -q "^run failed" results/blocks/$*.txt
 
@@ -110,6 +113,9 @@ crossing-%: netlist
 	  echo "== $* at $$corner" | tee -a results/crossings/$*.txt; \
 	  { signoff sim crossings/crossings.toml $* --corner $$corner --out build/crossings/$* 2>&1 \
 	    || echo "run failed: $* at $$corner"; } | tee -a results/crossings/$*.txt; \
+	  log=build/crossings/$*/spec/$*/$$corner/run.log; \
+	  if [ -f $$log ]; then echo "-- every figure that the bench printed:"; \
+	    grep -E '^[A-Za-z0-9_]+ = ' $$log; fi >>results/crossings/$*.txt; \
 	done
 
 # Record the whole amplifier's supply rejection over ten mismatch samples at typical

@@ -23,3 +23,9 @@ C {lab_pin.sym} 720 30 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 0 0 0 {name=l7 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {6 units of 1000/0.5 (nf 100), 0.40 ohm at ss_hot 4.5 V} 640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CS[3:0] model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l9 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1300 30 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {4 units of 70x70 (about 40 pF), bottom plate on vss: slows the output's} 1240 50 0 0 0.2 0.2 {}
+T {current-driven edge, so that the bridge's gate-drain capacitance lifts gp and} 1240 70 0 0 0.2 0.2 {}
+T {gn by under 0.15 V past their rails (0.8 V without it; dead_time bench, ff_cold)} 1240 90 0 0 0.2 0.2 {}

@@ -393,8 +393,9 @@ failed as well. The bench now tries 100, 50, 200, 150 and 70 ps in turn, then
 1 ns, and prints the step that passed as ``max_step_ps``. Because signoff voids a run
 after any ngspice error, a corner whose first step stops is still reported
 as failed (ss_cold_hv, fs_hot, fs_cold and ff_cold_highrc in
-``signoff sim crossings/crossings.toml dead_time``); those crossings are
-listed as not recorded.
+``signoff sim crossings/crossings.toml dead_time``). Those crossings were
+listed as not recorded until the output snubber (below) slowed the edge; since
+then every corner and crossing passes at the first step.
 
 Bridge junction current could not be probed by name
 ---------------------------------------------------
@@ -411,7 +412,50 @@ At the 1 ns step the ``dead_time`` bench showed gp 0.18 V above vdd at
 ff_cold. With fine steps it is 0.75 to 0.85 V at every corner, for the old
 driver as well (0.73 V at ss_cold). The final pull-up MP13 then sees 5.8 V
 from gate to its drain at tt and 6.2 V at ff_cold, above the kit's 5.5 V, and
-gn 0.5 V below vss gives MN23 the same. This is open.
+gn 0.5 V below vss gives MN23 the same. The output snubber below cuts the
+lift; what is left is listed.
+
+Output edge lifted the gates past the rails
+-------------------------------------------
+In dead time the load current alone moves the output, and with only the
+drain junctions on it (about 9 pF) 0.32 A slews it 6.4 V in 0.18 ns, about
+35 V/ns (a scratch copy of the ``dead_time`` deck at tt that writes its
+waveforms). The bridge PMOS's gate-drain capacitance carries that edge into
+gp faster than the 800 um final pull-up can hold it, and gn likewise. Scratch
+copies of the deck at ff_cold with capacitors from each output to vss gave:
+
+- 20 pF: gp 0.38 V above vdd, gn 0.18 V below vss, final driver 5.85 V;
+- 40 pF: 0.13 V, 0.08 V and 5.62 V;
+- 40 pF with MP13 and MN23 doubled: 0.09 V, 0.05 V and 5.56 V.
+
+bridge_half now carries four 70 x 70 um MIM units (about 40 pF) from its
+output to vss; the final driver is unchanged, because the bridge itself sets
+the remaining figure (below). With it, ``signoff sim signoff/clusterd.toml
+dead_time --corner tt,ss_hot,ss_cold,ff_cold`` gives gp 0.29, 0.29, 0.14 and
+0.13 V above vdd, gn at most 0.13 V below vss, and a largest final-driver
+gate-to-channel voltage of 5.12, 4.76, 4.63 and 5.62 V. The dead time is 0.61
+to 1.32 ns with no overlap. The hard edges now charge 40 pF each, about
+0.8 mW for both outputs at 5 V and 400 kHz. The slower edge also ended the
+"timestep too small" stops: every corner and crossing passes at the bench's
+first step of 100 ps (``make crossing-dead_time``).
+
+At 5.5 V the bridge device that is on carries the freewheeling load current
+in reverse, so the output sits I Ron past the rail while its gate is at the
+other rail: 5.62 V from gate to channel at ff_cold, with gp at 0 V and the
+output 0.12 V above vdd (same scratch waveforms). No output capacitance or
+driver size changes that; only a gate drive that stops short of the rails, or
+a lower top supply, would. The row stays open with 5.62 V as its best figure.
+
+Through current read the snubber's charge
+-----------------------------------------
+The ``dead_time`` bench took the through current as the smaller of each
+half's PMOS and NMOS supply currents. With the snubber, the current that
+charges it on a hard rising edge returns through the half's vss pin, and the
+figure read 0.70 to 1.12 A with no overlap of the gates (first run of the
+four corners with the snubber). The bench now takes the PMOS supply current
+while the NMOS gate is past its threshold, which either overlap would show:
+38 to 67 mA at every corner and crossing, the displacement current of the
+PMOS drain junction while the output falls.
 
 Loop-gain injection compressed at 0.5 V
 ---------------------------------------
@@ -451,9 +495,25 @@ bench (one period at ss_hot, 2 ns step) it gave 0.023 % against 0.041 % over
 the same period, but the outer loop's phase margin at tt fell from 66.8 to
 about 60 deg, and the ``loop_gain`` runs put ff_cold at 57.3 deg already
 before the change. It is not adopted, because the ff_cold margin with the
-smaller C2, the tt run and the second period were not run. No third attempt
-was made. The transistor figure therefore stands at 0.041 % at ss_hot and is
-listed in ``signoff/pending``.
+smaller C2, the tt run and the second period were not run.
+
+Attempt 3 adopted C2 at 12 units a side in spice/integrator2.spice, together
+with the output snubber (above), and ran everything that attempt 2 left out.
+``make loop-gain`` now gives a crossover of 171, 116 and 241 kHz with 57.3,
+68.1 and 49.7 deg of phase margin at tt, ss_hot and ff_cold (66.8, 75.7 and
+57.3 deg with 20 units), and 31.3, 24.1 and 38.0 dB of loop gain at 15 kHz
+(26.4, 20.9 and 33.0 dB). The OTA margins of the ``stability`` bench stay
+above 85 deg for int2 at every crossing. ``make thd`` (2 ns step, two periods)
+gives THD+N 0.018 % at tt and 0.024 % at ss_hot, with odd harmonics at -78 to
+-104 dBc and both periods within 0.0001 points of each other. With a 1 ns
+step over the first period (the halving check of ``make thd``) ss_hot reads
+0.0235 % against 0.0242 %, 3 % apart.
+The goal of half the limit is met at ss_hot with little to spare. The price
+is the outer loop's margin at ff_cold: 49.7 deg is less than the plan's
+70 deg and less than the 55 deg that the specification asks of each OTA,
+though no row binds the outer loop. The corners that raise the modulator's
+gain (fast, cold, 5.5 V) have the least margin; a carrier whose amplitude
+follows the supply would hold the crossover and the margin over the corners.
 
 
 supply_ready hysteresis grows when hot

@@ -153,11 +153,13 @@ is not built yet are also listed in ``signoff/pending``.
        0.049 % at ss_hot with a 2 ns step reaches the limit.
      - misses a row
      - The delay elements of the gate driver are removed, so the dead time is
-       what the gate sensing gives.
+       what the gate sensing gives (0.041 % at ss_hot). Integrator2's C2 is
+       then cut from 20 to 12 units a side, which raises the loop gain at the
+       harmonics by 3 to 5 dB.
      - ``dead_time`` bench at every corner and crossing; ``make thd`` (tt and
-       ss_hot, 2 ns step, recorded): 0.032 % at tt and 0.041 % at ss_hot, so
-       the goal of half the limit is not met yet and stands in
-       ``signoff/pending``
+       ss_hot, 2 ns step, recorded): 0.018 % at tt and 0.024 % at ss_hot,
+       within the goal of half the limit; 0.0235 % at ss_hot with a 1 ns
+       step
    * - 17
      - At ff_cold and 5.5 V the outputs go 1.4 V past the rails for 2 to 3 ns
        per edge and gp rises 0.8 V above vdd.
@@ -165,9 +167,12 @@ is not built yet are also listed in ``signoff/pending``.
      - The ``dead_time`` bench prints the largest gate-source and
        drain-source voltages of the bridge and final driver devices and the
        injected charge per edge.
-     - ``dead_time`` bench at every corner (make block-dead_time); with a fine
-       step the final driver sees up to 6.2 V from gate to channel, above the
-       kit's 5.5 V, which stands in ``signoff/pending``
+     - ``dead_time`` bench at every corner (make block-dead_time) and
+       crossing (make crossing-dead_time). A 40 pF output snubber now slows
+       the current-driven edge, and gp rises at most 0.33 V past vdd (0.8 V
+       before). At 5.5 V the device that is on still sees 5.63 V from gate to
+       channel while it carries the load current in reverse, above the kit's
+       5.5 V, which stands in ``signoff/pending``
    * - 18
      - No bench measures the outer switching loop, and a 5 kHz tone showed
        less suppression of its third harmonic than the plan's loop gain at
@@ -175,8 +180,10 @@ is not built yet are also listed in ``signoff/pending``.
      - likely to miss a row
      - The loop gain is measured by a differential injection between each
        bridge output and its feedback tap, one frequency a run.
-     - ``make loop-gain`` (tt, ss_hot and ff_cold, recorded): crossover 167,
-       111 and 240 kHz with 66.8, 75.7 and 57.3 deg of phase margin
+     - ``make loop-gain`` (tt, ss_hot and ff_cold, recorded): crossover 171,
+       116 and 241 kHz with 57.3, 68.1 and 49.7 deg of phase margin, with
+       integrator2's C2 at 12 units (167, 111 and 240 kHz and 66.8, 75.7 and
+       57.3 deg at 20 units)
    * - 19
      - The gain spreads from 3.96 to 4.04 over the crossings.
      - costs margin

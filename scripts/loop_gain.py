@@ -11,7 +11,7 @@ from figures import parse_figures
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/clusterd.toml"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-FREQUENCIES_KHZ = [1, 3, 5, 15, 30, 60, 100, 150, 200]
+FREQUENCIES_KHZ = [1, 3, 5, 15, 30, 60, 100, 150, 200, 300]
 REPORTED_KHZ = [1, 3, 5, 15]
 
 

@@ -23,7 +23,9 @@ xrzb2 rzb2 zb vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
 xcfa suma za sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcfb sumb zb sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 
-* integrating capacitors, 20 units of 1.82 pF a side, bottom plate on the output
+* integrating capacitors, 12 units of 1.82 pF a side (21.8 pF), bottom plate on the output;
+* with Rz the zero sits at 49 kHz, which keeps 4.4 dB more loop gain at the tone's harmonics
+* than 20 units did, at the cost of some outer-loop phase margin (loop_gain bench)
 xc2a0 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2a1 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2a2 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
@@ -36,14 +38,6 @@ xc2a8 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2a9 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2a10 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2a11 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2a12 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2a13 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2a14 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2a15 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2a16 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2a17 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2a18 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2a19 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b0 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b1 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b2 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
@@ -56,22 +50,14 @@ xc2b8 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b9 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b10 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b11 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2b12 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2b13 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2b14 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2b15 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2b16 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2b17 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2b18 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-xc2b19 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * wire loads, estimated
 * A summing node has about 50 um of wire to the OTA gates (0.05 pF). An output carries the bottom plate
-* of its 36 pF array (0.23 pF) and the wire to the comparators; the comparator gates are not included.
+* of its 22 pF array (0.14 pF) and the wire to the comparators; the comparator gates are not included.
 cwire_suma suma vss 0.05p
 cwire_sumb sumb vss 0.05p
-cwire_outp outp vss 0.35p
-cwire_outn outn vss 0.35p
+cwire_outp outp vss 0.26p
+cwire_outn outn vss 0.26p
 
 .ends
 

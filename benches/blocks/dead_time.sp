@@ -165,10 +165,13 @@ meas tran both_snk_time integ both_snk from=9.3u to=12.6u
 let overlap_ns = (both_src_time + both_snk_time) * 1e9
 echo "overlap_ns = $&overlap_ns"
 
-* take the through current as the smaller of the PMOS and NMOS currents
-* It includes the charging of the off device's drain junction, which flows while that device's gate is off.
-let through_src = (i(vp_src) + i(vn_src) - abs(i(vp_src) - i(vn_src))) / 2
-let through_snk = (i(vp_snk) + i(vn_snk) - abs(i(vp_snk) - i(vn_snk))) / 2
+* take the through current as the PMOS supply current while the NMOS gate is past its threshold
+* This covers both edges, since either overlap leaves the PMOS conducting with the NMOS on. The
+* output snubber returns its charging current through the half's vss pin, so the NMOS supply
+* current cannot tell cross-conduction apart. The figure still includes the displacement current
+* of the PMOS drain junction while the NMOS pulls the output down.
+let through_src = i(vp_src) * (v(gn_src) gt vth_n)
+let through_snk = i(vp_snk) * (v(gn_snk) gt vth_n)
 meas tran through_src_max max through_src from=9.3u to=12.6u
 meas tran through_snk_max max through_snk from=9.3u to=12.6u
 let through = vector(2)

@@ -78,14 +78,18 @@ failures too.
 Figures of the recorded runs:
 
 - Crossings: every row that a crossing bench carries is met at all eight
-  crossings (gain 3.958 to 4.028 in the loop bench at a 20 ns step). The
-  dead_time bench stops with "timestep too small" at some crossings at its
-  fine step limits; see the design notes.
+  crossings (gain 3.957 to 4.023 in the loop bench at a 20 ns step). The
+  dead_time bench runs at its 100 ps step at every crossing: dead time 0.61
+  to 1.30 ns with no overlap, and at most 5.63 V from gate to channel (see
+  signoff/pending). The loop, stability, ota1_ac, ota2_ac, enable_guard, bridge_ron and
+  dead_time records were rerun after the output snubber and the smaller C2;
+  the other crossing records are from the circuit before them, whose blocks
+  those two changes do not touch.
 - Power-up (extracted core): with dvdd 50 us late, or vdd late with every
   enable high, both outputs stay within 5 uV of vss once vdd passes 2 V, and
-  within 0.7 mV while vdd falls from 200 ns after supply_ready drops. Below
+  within 0.5 mV while vdd falls from 200 ns after supply_ready drops. Below
   2 V no device can turn on and both outputs float together to at most
-  0.67 V. supply_ready rises at 3.51 V at tt (2.78 V at ss_hot, 4.12 V at
+  0.14 V, held down by the output snubbers (0.67 V before them). supply_ready rises at 3.51 V at tt (2.78 V at ss_hot, 4.12 V at
   ss_cold, 3.90 V at ff_cold) and falls at 2.86 V at tt (1.38 V at ss_hot,
   3.57 V at ss_cold, 3.37 V at ff_cold). In the dip to 3 V it falls at tt,
   ss_cold and ff_cold, and the bridge is held at vss until it rises again; at
@@ -96,14 +100,15 @@ Figures of the recorded runs:
   `ota1_psrr` bench predicts 77.7 dB at 3 sigma over 30 samples
   (`signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30`).
 - THD at 1 kHz and 0.25 W on transistors (`make thd`, speaker current, 2 ns
-  step, two periods, no ripple): THD+N 0.032 % at tt and 0.041 % at ss_hot,
-  odd harmonics -74 to -86 dBc from H3 to H19; 0.039 % at ss_hot with a 1 ns
-  step over one period. The goal of half the specification's limit at ss_hot
-  is not met yet; the design notes record the attempts.
+  step, two periods, no ripple): THD+N 0.018 % at tt and 0.024 % at ss_hot,
+  odd harmonics -78 to -104 dBc from H3 to H19; 0.0235 % at ss_hot with a
+  1 ns step over one period. This meets the goal of half the specification's
+  limit at ss_hot; the design notes record the three attempts, and the last
+  one's cost in outer-loop phase margin.
 - Loop gain (`make loop-gain`, injection between each bridge output and its
-  feedback tap): crossover 167 kHz with 66.8 deg of phase margin at tt,
-  111 kHz and 75.7 deg at ss_hot, 240 kHz and 57.3 deg at ff_cold; 26.4,
-  20.9 and 33.0 dB of loop gain at 15 kHz.
+  feedback tap): crossover 171 kHz with 57.3 deg of phase margin at tt,
+  116 kHz and 68.1 deg at ss_hot, 241 kHz and 49.7 deg at ff_cold; 31.3,
+  24.1 and 38.0 dB of loop gain at 15 kHz.
 
 ![Carrier, second integrator and bridge outputs at tt](doc/waves_tt.png)
 
