@@ -100,7 +100,7 @@ def test_psrr():
 
 
 def test_psrr_truncated_fails():
-    stopped_early("psrr_known.cir", "psrr.sp", "tran 5n 1.1m", "tran 5n 0.6m", "psrr_db")
+    stopped_early("psrr_known.cir", "psrr.sp", "tran 5n 3.1m", "tran 5n 1.6m", "psrr_db")
 
 
 def main():
