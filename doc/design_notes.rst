@@ -317,9 +317,10 @@ probed runs, ota1's summing-node difference at 1 kHz was only 0.26 to
 0.52 uV, so the loop never saw that content. A 5 ns maximum step did not lower it. The
 bench now takes the output across the speaker's 8 ohm and prints the floor
 (2 to 5 kHz) beside ``psrr_db``. In the ten-sample run at tt the floor is
-still 72 to 81 dB at 200 mVpp. The supply rejection is therefore taken from
+still 72 to 81 dB at 200 mVpp. The supply rejection was therefore taken from
 the ``ota1_psrr`` bench, which is small-signal
-(``signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30``).
+(``signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30``),
+until the tapered window below lowered the floor.
 
 Bridge average did not track vcm
 --------------------------------
@@ -333,6 +334,26 @@ exactly vdd/2. With the network's resistor mismatch removed in a scratch
 copy, the bridge path rose from 56 to 100 dB to 103 to 134 dB. Rin and Rfb are
 now 16 units a side each (Rin four strings of four units, Rfb two strings of
 eight). The bench gives 77.7 dB at 3 sigma, and 78.3 dB over 100 samples.
+
+One-period window leaked the idle output
+----------------------------------------
+The ``psrr`` bench's floor held after the network change. A scratch rerun of
+sample 2 that wrote its waveform showed why: the idle output across the 8 ohm
+rises about 40 dB a decade, from about 8 uV at 1 to 2 kHz to 1 to 2 mV near
+100 kHz, the loop's own shaping of the switching. Over a plain 1 ms window
+that content leaked into the 1 kHz product through the window's slow
+sidelobes (17.9 uV), while a Hann taper over the same record gave 8.2 uV.
+A tighter tolerance (reltol 1e-4) stopped with "timestep too small" at 33 us.
+The bench now takes three ripple periods (0.1 to 3.1 ms) under a Hann taper,
+which has no leakage from DC or any multiple of 333 Hz, and reads its floor
+at six frequencies from 2.33 to 4.67 kHz that are no multiple of 1 kHz.
+In ``make psrr`` (tt, 200 mVpp, ten samples, with C2 at 12 units and the
+output snubber) the floor fell from 72 to 81 dB to 86 to 93 dB, and the
+samples read 83.2 to 101.6 dB, 78.5 dB at 3 sigma (66.0 dB before, all at the
+old floor). Every sample is still within 6 dB of its own floor or below it,
+so 78.5 dB is a lower bound. It leaves 13.5 dB over the specification's 65 dB,
+and it agrees with the ``ota1_psrr`` bench's prediction of 77.7 dB at 3 sigma
+within 0.8 dB.
 
 ota1's supply conversion left as it is
 --------------------------------------
@@ -467,8 +488,8 @@ taps, and the phase read -215 deg. The bench injects 0.25 V from 5 kHz up and
 
 Outer loop crosses over higher than planned
 -------------------------------------------
-The ``loop_gain`` bench (``python3 scripts/loop_gain.py CORNER``) gives a
-crossover of 167 kHz with 66.8 deg of phase margin at tt, 111 kHz and 75.7 deg
+With C2 at 20 units, the ``loop_gain`` bench (``python3 scripts/loop_gain.py
+CORNER``) gave a crossover of 167 kHz with 66.8 deg of phase margin at tt, 111 kHz and 75.7 deg
 at ss_hot, and 240 kHz and 57.3 deg at ff_cold, against the planned 100, 75
 and 130 kHz near 70 deg. The gain at 15 kHz is 26.4 dB at tt, about 3 dB above
 the plan's hand figure.
@@ -482,7 +503,8 @@ at ss_hot with a 2 ns step then gave 0.023 % against 0.041 % over the same
 period, with the OTA phase margins unchanged (``stability`` bench) and the
 outer loop at tt moved from 167 kHz and 66.8 deg to about 176 kHz and 60 deg
 (``loop_gain`` bench). It was not adopted, because the margin at ff_cold
-(57 deg) would fall to about 52 deg and tt was not run with it.
+(57 deg) would fall to about 52 deg and tt was not run with it; attempt 3
+(below) ran those and adopted it.
 
 Distortion attempts at ss_hot
 -----------------------------

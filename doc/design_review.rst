@@ -145,8 +145,9 @@ is not built yet are also listed in ``signoff/pending``.
        dominant, not ota1: the bridge's idle average moves with the supply
        unlike vcm, and the ratio mismatch converts the difference. Rin and Rfb
        are now 16 units a side.
-     - ``ota1_psrr`` (30 samples, 3 sigma prediction); ``make psrr`` (whole
-       amplifier, ten samples, recorded)
+     - ``ota1_psrr`` (30 samples, 3 sigma prediction 77.7 dB); ``make psrr``
+       (whole amplifier, ten samples, recorded): 78.5 dB at 3 sigma, a lower
+       bound set by the measure's floor
    * - 16
      - THD at 1 kHz and 0.25 W has flat odd harmonics near -80 dBc and a
        burst at each load-current zero crossing, scaling with the dead time;

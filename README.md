@@ -24,7 +24,8 @@ closed-loop gain is 4, set by res_high_po ratios.
 ## Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone
-(commit 0d8d94a, 8 cores), which runs `signoff run` on
+(commit a36976f, 8 cores; later commits change only the docs and the
+recorded runs), which runs `signoff run` on
 `signoff/clusterd.toml` and `signoff/modulator.toml` side by side.
 `signoff sim signoff/clusterd.toml BENCH --corner CORNER` repeats any one of
 them. The modulator core (carrier and both comparators) is drawn, and every
@@ -35,21 +36,21 @@ schematic alone.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 kHz (mW) | at least 240 | 248.4 | | | | tone | extracted core |
-| Closed-loop gain (V/V) | 3.92 to 4.08 | 4.039 | 4.032 | 4.012 | 4.006 | loop | extracted core |
-| Switching frequency (kHz) | 396 to 404 | 400.1 | 399.9 | 399.9 | 400.0 | loop | extracted core |
-| Efficiency at 2 V DC (%) | at least 80 | 90.4 | 87.3 | 91.4 | 92.3 | efficiency | extracted core |
-| Idle supply current (mA) | at most 3.5 | 1.19 | | | | idle | extracted core |
-| Output offset, 3 sigma of 30 samples (mV) | at most 25 | 17.0 | | | | offset | extracted core |
+| Output power at 1 kHz (mW) | at least 240 | 248.3 | | | | tone | extracted core |
+| Closed-loop gain (V/V) | 3.92 to 4.08 | 4.006 | 3.971 | 3.990 | 4.001 | loop | extracted core |
+| Switching frequency (kHz) | 396 to 404 | 400.1 | 399.9 | 400.0 | 400.0 | loop | extracted core |
+| Efficiency at 2 V DC (%) | at least 80 | 90.3 | 87.2 | 91.3 | 92.2 | efficiency | extracted core |
+| Idle supply current (mA) | at most 3.5 | 1.34 | | | | idle | extracted core |
+| Output offset, 3 sigma of 30 samples (mV) | at most 25 | 17.4 | | | | offset | extracted core |
 | int1 phase margin (deg) | at least 55 | 83.3 | 83.1 | 97.1 | 83.2 | stability | schematic |
-| int2 phase margin (deg) | at least 55 | 91.0 | 91.1 | 98.2 | 90.8 | stability | schematic |
+| int2 phase margin (deg) | at least 55 | 91.5 | 91.5 | 98.6 | 91.3 | stability | schematic |
 | int1 CMFB phase margin (deg) | at least 55 | 78.2 | 79.6 | 80.7 | 76.8 | stability | schematic |
 | int2 CMFB phase margin (deg) | at least 55 | 74.0 | 76.0 | 77.0 | 71.9 | stability | schematic |
 | vcm buffer phase margin (deg) | at least 55 | 84.0 | 85.3 | 84.6 | 82.7 | stability | schematic |
 | Carrier centring phase margin (deg) | at least 55 | 65.8 | 67.8 | 63.0 | 64.4 | carrier_loop | extracted core |
 | Carrier start from en_bias (us) | at most 20 | 13.5 | 18.5 | 13.5 | 11.0 | startup | extracted core |
 | Output with en_bias low (mV, own row) | at most 10 | 0.0003 | 0.0004 | 0.0003 | 0.0004 | enable_guard | extracted core |
-| Core switching frequency (kHz), outa / outb | 396 to 404 | 400.0 / 400.0 | 399.6 / 400.0 | 399.9 / 400.3 | 400.3 / 400.0 | core (modulator) | extracted core |
+| Core switching frequency (kHz), outa / outb | 396 to 404 | 400.1 / 400.0 | 400.0 / 399.7 | 400.2 / 400.0 | 400.0 / 400.0 | core (modulator) | extracted core |
 
 The drawn core passes Magic's and KLayout's DRC with no error and matches its
 schematic in LVS; it measures 270.6 by 287.1 um (77,807 um2).
@@ -89,14 +90,16 @@ Figures of the recorded runs:
   enable high, both outputs stay within 5 uV of vss once vdd passes 2 V, and
   within 0.5 mV while vdd falls from 200 ns after supply_ready drops. Below
   2 V no device can turn on and both outputs float together to at most
-  0.14 V, held down by the output snubbers (0.67 V before them). supply_ready rises at 3.51 V at tt (2.78 V at ss_hot, 4.12 V at
+  0.14 V, held down by the output snubbers (0.67 V before them).
+  supply_ready rises at 3.51 V at tt (2.78 V at ss_hot, 4.12 V at
   ss_cold, 3.90 V at ff_cold) and falls at 2.86 V at tt (1.38 V at ss_hot,
   3.57 V at ss_cold, 3.37 V at ff_cold). In the dip to 3 V it falls at tt,
   ss_cold and ff_cold, and the bridge is held at vss until it rises again; at
   ss_hot it stays high and the amplifier keeps switching through the dip.
-- PSRR (`make psrr`, tt, 200 mVpp at 1 kHz): 70.9 to 86.9 dB over ten
-  samples, 66.0 dB at 3 sigma, with every sample at its own measurement
-  floor (72 to 81 dB), so these are lower bounds. The small-signal
+- PSRR (`make psrr`, tt, 200 mVpp at 1 kHz, three periods under a Hann
+  taper): 83.2 to 101.6 dB over ten samples, 78.5 dB at 3 sigma. Every
+  sample is within 6 dB of its own measurement floor (86 to 93 dB) or below
+  it, so these are lower bounds. The small-signal
   `ota1_psrr` bench predicts 77.7 dB at 3 sigma over 30 samples
   (`signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30`).
 - THD at 1 kHz and 0.25 W on transistors (`make thd`, speaker current, 2 ns
@@ -136,7 +139,9 @@ three minutes each. `.ci/run` netlists every leaf cell, draws the modulator
 core (`make layout`), runs the tests in `tests/` (the known-answer tests of
 the bench measures, and those of the THD and PSRR scripts), prints the open
 items and runs `signoff run` on each configuration in `signoff/` side by side.
-On this machine (8 cores) it took 12 minutes, most of it the 1 ms tone run and the offset samples.
+On this machine (8 cores) it took 15 minutes at commit a36976f, while four
+other simulations shared the cores (12 minutes alone before that commit),
+most of it the 1 ms tone run and the offset samples.
 
 ## Sign-off
 
