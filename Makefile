@@ -44,6 +44,11 @@ build/layout/modulator.gds: layout/modulator.tcl
 layout-png: build/layout/modulator.gds
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py
 
+# Append every figure that one run printed to its record, since signoff's summary
+# line stops after the first few dozen
+record_figures = if [ -f $(1) ]; then echo "-- every figure that the bench printed:"; \
+	  grep -E '^[A-Za-z0-9_]+ = ' $(1); fi >>$(2)
+
 # Run one block bench at every corner and keep its figures, failures too
 BLOCK_CORNERS := tt ss_hot ss_cold ff_cold
 comma := ,
@@ -55,9 +60,7 @@ block-%: netlist
 	  echo "== $* at $$corner" | tee -a results/blocks/$*.txt; \
 	  { signoff sim $(CONFIG) $* --corner $$corner --out build/blocks/$* 2>&1 \
 	    || echo "run failed: $* at $$corner"; } | tee -a results/blocks/$*.txt; \
-	  log=build/blocks/$*/spec/$*/$$corner/run.log; \
-	  if [ -f $$log ]; then echo "-- every figure that the bench printed:"; \
-	    grep -E '^[A-Za-z0-9_]+ = ' $$log; fi >>results/blocks/$*.txt; \
+	  $(call record_figures,build/blocks/$*/spec/$*/$$corner/run.log,results/blocks/$*.txt); \
 	done
 	@! grep -q "^run failed" results/blocks/$*.txt
 
@@ -113,9 +116,7 @@ crossing-%: netlist
 	  echo "== $* at $$corner" | tee -a results/crossings/$*.txt; \
 	  { signoff sim crossings/crossings.toml $* --corner $$corner --out build/crossings/$* 2>&1 \
 	    || echo "run failed: $* at $$corner"; } | tee -a results/crossings/$*.txt; \
-	  log=build/crossings/$*/spec/$*/$$corner/run.log; \
-	  if [ -f $$log ]; then echo "-- every figure that the bench printed:"; \
-	    grep -E '^[A-Za-z0-9_]+ = ' $$log; fi >>results/crossings/$*.txt; \
+	  $(call record_figures,build/crossings/$*/spec/$*/$$corner/run.log,results/crossings/$*.txt); \
 	done
 
 # Record the whole amplifier's supply rejection over ten mismatch samples at typical
