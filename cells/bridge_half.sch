@@ -27,5 +27,5 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CS[3:0] model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1300 -30 0 0 {name=l9 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1300 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {4 units of 70x70 (about 40 pF), bottom plate on vss: slows the output's} 1240 50 0 0 0.2 0.2 {}
-T {current-driven edge, so that the bridge's gate-drain capacitance lifts gp and} 1240 70 0 0 0.2 0.2 {}
-T {gn by under 0.15 V past their rails (0.8 V without it; dead_time bench, ff_cold)} 1240 90 0 0 0.2 0.2 {}
+T {current-driven edge, so that the bridge's gate-drain capacitance lifts gp past vdd} 1240 70 0 0 0.2 0.2 {}
+T {by 0.13 V at ff_cold and 0.29 V at tt, against 0.8 V without it (dead_time bench)} 1240 90 0 0 0.2 0.2 {}
