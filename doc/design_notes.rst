@@ -456,7 +456,8 @@ dead_time --corner tt,ss_hot,ss_cold,ff_cold`` gives gp 0.29, 0.29, 0.14 and
 0.13 V above vdd, gn at most 0.13 V below vss, and a largest final-driver
 gate-to-channel voltage of 5.12, 4.76, 4.63 and 5.62 V. The dead time is 0.61
 to 1.32 ns with no overlap. The hard edges now charge 40 pF each, about
-0.8 mW for both outputs at 5 V and 400 kHz. The slower edge also ended the
+0.8 mW for both outputs at 5 V and 400 kHz (2 C V^2 f, worked by hand); the
+``idle`` row at tt rose from 1.19 to 1.34 mA (CI runs before and after). The slower edge also ended the
 "timestep too small" stops: every corner and crossing passes at the bench's
 first step of 100 ps (``make crossing-dead_time``).
 
@@ -472,10 +473,12 @@ Through current read the snubber's charge
 The ``dead_time`` bench took the through current as the smaller of each
 half's PMOS and NMOS supply currents. With the snubber, the current that
 charges it on a hard rising edge returns through the half's vss pin, and the
-figure read 0.70 to 1.12 A with no overlap of the gates (first run of the
-four corners with the snubber). The bench now takes the PMOS supply current
+figure read 0.70 to 1.12 A with no overlap of the gates (``signoff sim
+signoff/clusterd.toml dead_time --corner tt,ss_hot,ss_cold,ff_cold``, the
+first run with the snubber). The bench now takes the PMOS supply current
 while the NMOS gate is past its threshold, which either overlap would show:
-38 to 67 mA at every corner and crossing, the displacement current of the
+45 to 63 mA at the four corners (``make block-dead_time``) and 38 to 67 mA at
+the crossings (``make crossing-dead_time``), the displacement current of the
 PMOS drain junction while the output falls.
 
 Loop-gain injection compressed at 0.5 V
@@ -525,7 +528,8 @@ with the output snubber (above), and ran everything that attempt 2 left out.
 68.1 and 49.7 deg of phase margin at tt, ss_hot and ff_cold (66.8, 75.7 and
 57.3 deg with 20 units), and 31.3, 24.1 and 38.0 dB of loop gain at 15 kHz
 (26.4, 20.9 and 33.0 dB). The OTA margins of the ``stability`` bench stay
-above 85 deg for int2 at every crossing. ``make thd`` (2 ns step, two periods)
+above 85 deg for int2 at every crossing (``make crossing-stability``) and
+at 91.3 deg or more at the four corners (CI). ``make thd`` (2 ns step, two periods)
 gives THD+N 0.018 % at tt and 0.024 % at ss_hot, with odd harmonics at -78 to
 -104 dBc and both periods within 0.0001 points of each other. With a 1 ns
 step over the first period (the halving check of ``make thd``) ss_hot reads
