@@ -167,13 +167,13 @@ is not built yet are also listed in ``signoff/pending``.
      - costs margin
      - The ``dead_time`` bench prints the largest gate-source and
        drain-source voltages of the bridge and final driver devices and the
-       injected charge per edge.
+       injected charge per edge. A 40 pF MIM snubber on each output slows
+       the current-driven edge that lifted gp.
      - ``dead_time`` bench at every corner (make block-dead_time) and
-       crossing (make crossing-dead_time). A 40 pF output snubber now slows
-       the current-driven edge, and gp rises at most 0.33 V past vdd (0.8 V
-       before). At 5.5 V the device that is on still sees 5.63 V from gate to
-       channel while it carries the load current in reverse, above the kit's
-       5.5 V, which stands in ``signoff/pending``
+       crossing (make crossing-dead_time): gp rises at most 0.33 V past vdd
+       (0.8 V before the snubber). At 5.5 V the device that is on still sees
+       5.63 V from gate to channel while it carries the load current in
+       reverse, above the kit's 5.5 V, which stands in ``signoff/pending``
    * - 18
      - No bench measures the outer switching loop, and a 5 kHz tone showed
        less suppression of its third harmonic than the plan's loop gain at
