@@ -416,7 +416,8 @@ after any ngspice error, a corner whose first step stops is still reported
 as failed (ss_cold_hv, fs_hot, fs_cold and ff_cold_highrc in
 ``signoff sim crossings/crossings.toml dead_time``). Those crossings were
 listed as not recorded until the output snubber (below) slowed the edge; since
-then every corner and crossing passes at the first step.
+then every corner and crossing passes at 100 ps, and the bench runs that step
+alone, with no fallback.
 
 Bridge junction current could not be probed by name
 ---------------------------------------------------

@@ -55,29 +55,16 @@ save "m.xhalf_src.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#dbody" "m.xhalf_src.xmn[0
 save "m.xhalf_snk.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#dbody" "m.xhalf_snk.xmn[0].msky130_fd_pr__nfet_g5v0d10v5#body" "m.xhalf_snk.xmp[0].msky130_fd_pr__pfet_g5v0d10v5#dbody" "m.xhalf_snk.xmp[0].msky130_fd_pr__pfet_g5v0d10v5#body"
 save @m.xdrv_src.xmp13.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xdrv_snk.xmp13.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 save @m.xdrv_src.xmn23.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xdrv_snk.xmn23.msky130_fd_pr__nfet_g5v0d10v5[ibd]
-* run with fine steps, and repeat with another step when a run stops early
-* A 1 ns step hides most of the gate lift and the overshoot. With fine steps some
-* corners stop with "timestep too small" at the sinking half's rising edge, and which
-* step passes varies from corner to corner. The step that passed is printed, because
-* figures from the 1 ns run read low.
-set stopped = 1
-foreach max_step 100 50 200 150 70 1000
-  if $stopped = 1
-    echo "progress: transient of 12.6 us with steps up to $max_step ps"
-    tran 1n 12.6u 0 {$max_step}p
-    let run_end = time[length(time) - 1]
-    if run_end < 12.6e-6 - 1e-12
-      echo "progress: the run stopped at $&run_end s"
-    else
-      set stopped = 0
-      echo "max_step_ps = $max_step"
-    end
-  end
-end
+* run with steps of at most 100 ps
+* A 1 ns step hides most of the gate lift and the overshoot, so its figures read low.
+echo "progress: transient of 12.6 us with steps up to 100 ps"
+tran 1n 12.6u 0 100p
+echo "max_step_ps = 100"
 
 * give no figure from a run that stopped early
-if $stopped = 1
-  echo "dead_time: every run stopped before its last edge"
+let run_end = time[length(time) - 1]
+if run_end < 12.6e-6 - 1e-12
+  echo "dead_time: the run stopped at $&run_end s, before its last edge"
   quit
 end
 
