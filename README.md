@@ -82,8 +82,9 @@ Figures of the recorded runs:
   crossings (gain 3.957 to 4.023 in the loop bench at a 20 ns step). The
   dead_time bench runs at its 100 ps step at every crossing: dead time 0.61
   to 1.30 ns with no overlap, and at most 5.63 V from gate to channel (see
-  signoff/pending). The loop, stability, ota1_ac, ota2_ac, enable_guard, bridge_ron and
-  dead_time records were rerun after the output snubber and the smaller C2;
+  signoff/pending). The loop, stability, ota1_ac, ota2_ac, enable_guard,
+  bridge_ron and dead_time records were rerun after the output snubber and
+  the smaller C2;
   the other crossing records are from the circuit before them, whose blocks
   those two changes do not touch.
 - Power-up (extracted core): with dvdd 50 us late, or vdd late with every
