@@ -24,8 +24,8 @@ closed-loop gain is 4, set by res_high_po ratios.
 ## Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone
-(commit a36976f, 8 cores; later commits change only the docs and the
-recorded runs), which runs `signoff run` on
+(commit 660f961, 8 cores; the commit after it changes only this README),
+which runs `signoff run` on
 `signoff/clusterd.toml` and `signoff/modulator.toml` side by side.
 `signoff sim signoff/clusterd.toml BENCH --corner CORNER` repeats any one of
 them. The modulator core (carrier and both comparators) is drawn, and every
@@ -140,9 +140,9 @@ three minutes each. `.ci/run` netlists every leaf cell, draws the modulator
 core (`make layout`), runs the tests in `tests/` (the known-answer tests of
 the bench measures, and those of the THD and PSRR scripts), prints the open
 items and runs `signoff run` on each configuration in `signoff/` side by side.
-On this machine (8 cores) it took 15 minutes at commit a36976f, while four
-other simulations shared the cores (12 minutes alone before that commit),
-most of it the 1 ms tone run and the offset samples.
+On this machine (8 cores) it took 12 minutes (11 min 40 s at commit 660f961,
+with `HOME` an empty folder), most of it the 1 ms tone run and the offset
+samples.
 
 ## Sign-off
 
