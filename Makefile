@@ -8,7 +8,8 @@ CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator 
          gate_driver bridge_half zero_cross mute_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/modulator.spice
 
-.PHONY: all netlist layout layout-png amp test power-up crossings psrr thd loop-gain plot clean
+.PHONY: all netlist layout layout-png amp test power-up crossings psrr thd loop-gain plot clean \
+        sequencer flow model agreement curves thd-agreement
 
 all: netlist
 
@@ -144,6 +145,45 @@ loop-gain: netlist
 	@mkdir -p results
 	@python3 scripts/loop_gain.py -j 3 >results/loop_gain.txt; status=$$?; \
 	  cat results/loop_gain.txt; exit $$status
+
+# Record the loop model and its agreement with the transistors at every corner,
+# with the parameters that each run took from its block benches
+MODEL_CORNERS := $(subst $(space),$(comma),$(BLOCK_CORNERS))
+model agreement: netlist layout
+	@mkdir -p results
+	@{ signoff sim $(CONFIG) $@ --corner $(MODEL_CORNERS) -j 4 --out build/$@ 2>&1 \
+	  || echo "run failed: $@"; } | tee results/$@.txt
+	@for corner in $(BLOCK_CORNERS); do \
+	  echo "== $@ at $$corner, from build/$@/spec/$@/$$corner/command.log" >>results/$@.txt; \
+	  grep -v '^model: running' build/$@/spec/$@/$$corner/command.log >>results/$@.txt \
+	    || echo "run failed: no log at $$corner" | tee -a results/$@.txt; \
+	done
+	@! grep -q "^run failed" results/$@.txt
+
+# Compare the model's THD+N with the transistors' of make thd
+thd-agreement:
+	@python3 scripts/compare_thd.py | tee results/thd_agreement.txt
+
+# Datasheet curves at tt: THD+N and spectrum from the model, efficiency on
+# transistors with DC across the load, PSRR at 3 sigma from the ota1_psrr bench.
+# The low-power efficiency points miss the 0.5 W row by design, so the sweeps'
+# exit status is not taken; the plot script fails on any run without its figures.
+curves: netlist layout
+	@signoff sim $(CONFIG) model_curves --corner tt --out build/curves
+	-@signoff sim $(CONFIG) efficiency --corner tt --at vin_dc=0.05,0.1,0.2,0.3,0.4,0.5,0.6 -j 4 \
+	  --out build/efficiency_curve
+	-@signoff sim $(CONFIG) ota1_psrr --corner tt --at ripple_hz=100,300,1k,3k,10k,20k --samples 30 \
+	  -j 4 --out build/psrr_curve
+	python3 scripts/plot_curves.py
+
+# Simulate the sequencer: testbench and reset test
+sequencer:
+	@bash scripts/seq_sim.sh bench
+	@bash scripts/seq_sim.sh reset
+
+# Run the sequencer through the stock OpenROAD flow on one core
+flow:
+	@bash scripts/seq_flow.sh
 
 # Plot two switching periods at tt
 plot: netlist

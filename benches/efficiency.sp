@@ -5,9 +5,10 @@ clusterd efficiency at 2 V DC across the load
 .param t_vdd=0 t_dip=1 v_dip=3
 .include $ROOT/benches/amp_harness.spice
 
-* 0.5 V differential DC input
-vsrcp srcp vcm 0.25
-vsrcn srcn vcm -0.25
+* 0.5 V differential DC input unless a sweep sets vin_dc
+.param vin_dc=0.5
+vsrcp srcp vcm {vin_dc / 2}
+vsrcn srcn vcm {-vin_dc / 2}
 
 .control
 set num_threads=1

@@ -554,3 +554,113 @@ stays below the 4.5 V operating range at every corner. Below 2 V no output
 device can turn on, so the low falling threshold at ss_hot does not let the
 bridge drive the speaker, but a reference that does not follow Vth would hold
 the thresholds much closer; it is not built.
+
+Carrier peak missed at ss_hot
+-----------------------------
+The first ``core_timing`` bench found the carrier's peak as the time at which
+the carrier came within 1 mV of its largest value over four periods. At ss_hot
+the peak after the chosen clock edge was lower than the largest one by more
+than that, and the measure found nothing. The bench now takes the carrier's
+centre crossings, rising and then falling, and puts the peak midway between
+them (1253 ns after the clock's rising edge at tt and 1254 ns at ss_hot).
+
+Comparator kickback read as a carrier crossing
+----------------------------------------------
+The first ``core_timing`` run at tt gave a comparator fall delay of 843 ns,
+because each comparator's output edge kicks its input through the 370 ohm
+source, and the carrier then crossed the disturbed input a second time at the
+output edge. The bench now compares the carrier with the input's source
+voltage, which the kickback does not reach, and searches for the falling
+crossing only after the rising one (31.1 ns rise and 27.2 ns fall at tt).
+
+Loop model counted units instead of measuring the networks
+----------------------------------------------------------
+The first loop model read one res_high_po unit and one MIM unit from a small
+bench and multiplied them by the unit counts of the integrator networks. A
+slip in spice/integrator1.spice or spice/integrator2.spice would then have
+left the model unchanged. The ``networks`` bench now drives each network by
+port and reads Rin, Rfb, C1, R2, Rz, Cf and C2 from the currents at the
+summing nodes, so the model follows the netlist. Cf reads 0.385 pF against
+0.400 pF for a lone unit at tt, because Rz's units are distributed lines.
+
+Step deck of the agreement stopped on a nested include
+------------------------------------------------------
+The agreement command writes its own deck around ``benches/step.sp`` and
+replaced ``$ROOT`` in it, but the harness that the deck includes names
+``$ROOT`` again, and ngspice stopped with "Cannot read environmental variable
+ROOT". The model's runner now also sets ROOT in ngspice's environment.
+
+Distortion is set by the modulator, not by the dead time
+--------------------------------------------------------
+The plan budgeted THD from the dead-time error divided by the loop gain. The
+loop model (``make model``) gives 0.0176 % at tt and 0.0227 % at ss_hot at
+1 kHz and 0.25 W, and the same to within 0.3 % with every bridge edge held at
+its zero-current delay (thdn_flat_edges_pct), so the 0.6 to 1.3 ns of dead
+time that the gate sensing leaves no longer counts. The zero-crossing burst is
+still there. In scratch runs of the model with the parameters of that run at
+ss_hot, the 20 kHz-band residual within 6 deg of each load-current zero
+crossing had an RMS of 526 uV against 298 uV elsewhere, and with an ideal
+modulator (no comparator delay, no dead time, no on-resistance) 506 uV
+against 237 uV, at 0.0186 % THD+N. The burst and the flat odd harmonics are
+therefore the modulator's own phase error: near a zero crossing the two
+halves' pulses nearly coincide, and the second integrator's ripple moves the
+pulse centres by up to 38 ns (pulse_shift_ns), which the loop gain does not
+suppress. The published design removes it with its half-pulse tracking stage,
+which this design does not have.
+
+In the same scratch runs, 2, 4 and 8 ns added to every hard-switched edge
+lowered THD+N from 0.0225 % to 0.0202, 0.0182 and 0.0155 % at ss_hot, because
+the dead-time error partly cancels the modulator's. The transistor record
+bears this out at tt, where cutting the dead time raised THD from 0.029 to
+0.032 %, but not at ss_hot, where it fell from 0.049 to 0.041 % (attempt 1
+of the distortion attempts above). The design does not lengthen the dead
+time on the model's word.
+
+ngspice's integrated input noise drifted with the grid
+------------------------------------------------------
+In the first ``int1_noise`` runs at tt, ngspice's own ``inoise_total`` read
+36.1 uV at 5 points a decade and 30.3 uV at 20, while the output-referred
+density integrated by the trapezoid rule gives 28.58 uV. That density agrees within 0.01 %
+with an exact power-law integration of each segment. ngspice integrates the input-referred power with the slope of
+the output power, which the integrator tilts by 1/f^2. The bench integrates
+the density itself, with and without the A-curve.
+
+Mute switch noise read nan at ff_cold
+-------------------------------------
+The kit gives an nfet_g5v0d10v5 that is on with no drain voltage negative
+thermal noise. In ``int1_noise`` at ff_cold, the mute switch's series nfets (XM3, XM5)
+had a noise power of -6.3e-15 V^2/Hz each at the integrator output, so every density
+built from the devices read nan, and the switch as modelled summed to
+-(3.7 nV/rtHz)^2 at the bridge. At tt it gave 3.5 nV/rtHz where 4kT Ron gives
+5.3 nV/rtHz. The inverter nfets XM2 (mute switch) and XM19 (ota1's enable) read nan at
+every corner, but they drive only gates and their powers are about -1e-37 V^2/Hz.
+The bench now keeps signed powers (``set sqrnoise``), takes the switch's own
+noise out and adds 4kT Ron back. It measures Ron on a copy of the switch
+(53 ohm at tt, 88 ohm at ss_hot, 34 ohm at ff_cold). The swap moves the total by at most 0.05 %.
+The poly resistors make their noise. At tt they give 181.7 nV/rtHz at the output against
+182.3 nV/rtHz from 4kT and the units' resistance.
+
+Step averages carried the solver's edge error
+---------------------------------------------
+With a 20 ns maximum step, the per-period averages of the ``step`` bench
+scattered by 14 to 18 mV after settling (3.6 to 4.6 % of the 400 mV step). That
+sequence differed from a 2 ns run by 3.3 to 4.1 % RMS of the step, more than the
+3 % that the model agreement row allows (``signoff sim signoff/clusterd.toml step
+--corner CORNER --at max_step=20n``; 5 ns gave 1.1 to 1.8 %). At 2 ns the scatter is 0.5 to
+0.7 %. At tt, a 1 ns run differs from two 2 ns runs by 0.7 % RMS, which is also
+how far those two runs differ from each other. The bench now runs at 2 ns, in 4 to 5 minutes
+a corner instead of 1.5.
+
+Step bench missed its last clock edge
+-------------------------------------
+The first ``step`` run at tt ended at 140.1 us, exactly when the last window's
+clk edge starts, and the clk pin crosses dvdd/2 2.5 ns later, so the bench
+found 32 of its 33 edges and printed nothing. The run now ends at 140.2 us.
+
+Tie-cell padding named by its Liberty cell
+------------------------------------------
+In ``scripts/seq_flow.sh`` the first padding of the tie cell passed
+``get_lib_cells sky130_fd_sc_hd__conb_1`` to ``set_placement_padding
+-masters``, and detailed placement stopped with DPL-0039, because the option
+takes master names. The padding now names the master directly, and the
+routed sequencer has a free site on each side of its one conb_1.

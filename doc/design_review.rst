@@ -39,7 +39,9 @@ is not built yet are also listed in ``signoff/pending``.
      - Crossover near 100 kHz with the zero near 30 kHz, and gate-sensing
        non-overlap for 2 to 6 ns of dead time at every corner.
      - ``dead_time`` block bench at every corner (make block-dead_time); the
-       model's THD+N row is not built yet
+       model's thdn row at every corner, which takes the bridge edges against
+       load current from the ``bridge_edges`` bench (0.0138 to 0.0227 %,
+       make model)
    * - 3
      - With dvdd absent while vdd ramps, the level shifters settle by mismatch
        and one bridge half can sit high with the other low, putting up to 3.3 W
@@ -53,16 +55,17 @@ is not built yet are also listed in ``signoff/pending``.
        a full-scale tone.
      - blocks the specification
      - zero_cross reports input crossings so that unmute changes at a crossing.
-     - zero_cross is built; the sequencer and its mid-tone run are not built
-       yet
+     - ``seq_bench`` row (the sequencer's testbench checks each wait, its
+       timeout and the order of the edges); make enable-mute records the
+       largest filtered output step at each transition
    * - 5
      - Switching with the integrators held in reset leaves the loop open, so
        the speaker first takes the integrators' offsets times the PWM gain.
      - costs margin
      - The reset is en_loop, raised on the same clock edge as en_switch with
        the input still muted.
-     - the whole-amplifier benches raise en_switch and en_loop together; the
-       recorded enable run needs the sequencer, not built yet
+     - ``seq_bench`` row (en_switch and en_loop rise on one edge, unmute
+       after the settling wait); make enable-mute
    * - 6
      - ota2 in unity feedback sees a feedback pole from R2 parallel Rz against
        its input capacitance, leaving 23 to 30 deg of phase margin.
@@ -89,7 +92,9 @@ is not built yet are also listed in ``signoff/pending``.
      - wrong claim
      - The design keeps two comparators and measures the remaining phase
        error instead of claiming it away.
-     - the model is not built yet
+     - the model prints the largest pulse-centre shift against the carrier
+       peak (pulse_shift_ns, 28 to 38 ns, make model), and the datasheet
+       compares the modulator with the published one
    * - 10
      - The sequencer sees neither vdd nor the bias. With dvdd, clk and en up
        and vdd at 0 V it steps through its states, times out and unmutes, and
@@ -98,15 +103,17 @@ is not built yet are also listed in ``signoff/pending``.
      - supply_good must also report at dvdd level, low while vdd is absent or
        low, and the sequencer must stay in its off state while it is low.
      - supply_ready is built, and ``power_up_vdd`` and ``power_up_dip``
-       (make power-up) print its thresholds; the sequencer is not built yet,
-       listed
+       (make power-up) print its thresholds; the ``seq_bench`` row drops
+       supply_ready in every state and the ``seq_reset`` row resets from
+       unknown states
    * - 11
      - Disable waits for a zero crossing with no timeout, so a silent or DC
        input never shuts the amplifier down.
      - blocks the specification
      - Every zero-crossing wait (unmute, disable, mute request) ends at the
        10 ms timeout, and a mute request drops only unmute.
-     - not built yet (sequencer), listed with the rule
+     - ``seq_bench`` row: zc held low and held high through each wait, so
+       that the 10 ms timeout ends it, and mute_req in every state
    * - 12
      - With matched halves the model has no supply-to-differential path, so
        its PSRR passes by symmetry while ota1's offset can move with the
@@ -115,8 +122,9 @@ is not built yet are also listed in ``signoff/pending``.
      - A fixed-seed mismatch bench of ota1 with its resistor network and a
        tracking vcm must measure the supply-to-differential conversion, and
        the model must use its 3 sigma value.
-     - ``ota1_psrr`` block bench (30 fixed-seed samples); the model is not
-       built yet, listed
+     - ``ota1_psrr`` block bench (30 fixed-seed samples), which the model's
+       psrr row runs at each corner (75.0 to 77.7 dB, make model); the
+       planted fault rin_string_short.patch
    * - 13
      - With en_bias low every bias line is cut and both comparator outputs
        float, while en_switch high lets the drivers follow them. Opposite
@@ -147,7 +155,8 @@ is not built yet are also listed in ``signoff/pending``.
        are now 16 units a side.
      - ``ota1_psrr`` (30 samples, 3 sigma prediction 77.7 dB); ``make psrr``
        (whole amplifier, ten samples, recorded): 78.5 dB at 3 sigma, a lower
-       bound set by the measure's floor
+       bound set by the measure's floor; the model's psrr row, 77.7 dB at tt
+       and 75.0 dB at ss_hot (make model)
    * - 16
      - THD at 1 kHz and 0.25 W has flat odd harmonics near -80 dBc and a
        burst at each load-current zero crossing, scaling with the dead time;
@@ -160,7 +169,8 @@ is not built yet are also listed in ``signoff/pending``.
      - ``dead_time`` bench at every corner and crossing; ``make thd`` (tt and
        ss_hot, 2 ns step, recorded): 0.018 % at tt and 0.024 % at ss_hot,
        within the goal of half the limit; 0.0235 % at ss_hot with a 1 ns
-       step
+       step; the model's thdn row, 0.0176 % at tt and 0.0227 % at ss_hot,
+       within 6.3 % of make thd (make thd-agreement)
    * - 17
      - At ff_cold and 5.5 V the outputs go 1.4 V past the rails for 2 to 3 ns
        per edge and gp rises 0.8 V above vdd.

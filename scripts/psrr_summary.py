@@ -6,6 +6,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.analysis import three_sigma_db  # noqa: E402
+
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
@@ -42,18 +45,6 @@ def read_run(folder, bench, figure, floor=None):
     if missing:
         raise ValueError(f"{runs}: samples {missing} missing")
     return samples
-
-
-def three_sigma_db(psrr_db):
-    """PSRR at three sigma of the linear supply conversion.
-
-    The conversion is linear in the mismatch draws and zero at their mean, so its sigma is its
-    rms over the samples. The dB values themselves are the log of a folded distribution, and a
-    mean minus three sigma of them has no such meaning.
-    """
-    conversions = [10 ** (-value / 20) for value in psrr_db]
-    rms = math.sqrt(sum(value * value for value in conversions) / len(conversions))
-    return -20 * math.log10(3 * rms)
 
 
 def main(argv=None):

@@ -8,6 +8,8 @@ clusterd ota1 supply rejection, one mismatch sample
 * earlier network a 200 mVpp transient, with the bridge's 400 kHz common-mode square wave on fba
 * and fbb, gave 96.7 dB where the small-signal run with the bridge at vdd/2 gave 97.0 dB.
 vsupply vdd 0 dc {vdd} ac 0.1
+.param ripple_hz=1k
+.csparam ripple_hz={ripple_hz}
 
 * bias, vcm_ref and the vcm pin as in the amplifier
 iiref vdd iref 10u
@@ -48,9 +50,9 @@ let int1_diff = (v(int1p) - v(int1n)) * 1e3
 let out_diff = (v(fbb) - v(fba)) * 1e3
 echo "ota1_psrr: operating point, int1 $&int1_diff mV, output $&out_diff mV"
 
-* Take the conversion at 1 kHz from the bridge's differential output, which the loop sets
+* Take the conversion at the ripple frequency from the bridge's differential output, which the loop sets
 * to five times ota1's input error plus the network's mismatch terms
-ac lin 1 1k 1k
+ac lin 1 $&ripple_hz $&ripple_hz
 let conv = mag(v(fbb) - v(fba)) / mag(v(vdd))
 let psrr_ac = -20 * log10(conv)
 set psrr_pred = "$&psrr_ac"
@@ -61,7 +63,7 @@ alterparam duty=0.5
 alterparam duty_slope=0
 reset
 op
-ac lin 1 1k 1k
+ac lin 1 $&ripple_hz $&ripple_hz
 let conv_track = mag(v(fbb) - v(fba)) / mag(v(vdd))
 let psrr_track = -20 * log10(conv_track)
 echo "ota1_psrr: tracking ac done"
