@@ -7,13 +7,14 @@ CONFIG := signoff/clusterd.toml
 CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator enable_gate \
          gate_driver bridge_half zero_cross mute_switch
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/modulator.spice
+SEQUENCER_VVP := build/sequencer/clusterd_sequencer.vvp
 
 .PHONY: all netlist layout layout-png amp test power-up crossings psrr thd loop-gain plot clean \
-        sequencer flow model agreement curves thd-agreement
+        sequencer flow model agreement curves thd-agreement enable-mute
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SEQUENCER_VVP)
 
 # Netlist one leaf cell as a subcircuit
 build/netlist/%.spice: cells/%.sch
@@ -23,6 +24,17 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
+
+# Compile the sequencer for the top level's d_cosim instance
+# The RTL sets no timescale. d_cosim advances Icarus in whole steps of its
+# precision, so the default of 1 s never lets an output leave reset, and 1 ps
+# turned the solver's 60 ps step-backs after an output edge into time-reversal
+# errors. 1 ns suits a 400 kHz clock.
+$(SEQUENCER_VVP): rtl/clusterd_sequencer.sv
+	@mkdir -p $(@D)
+	@echo "compile $<"
+	@printf '+timescale+1ns/1ns\n' >$(@D)/timescale.cf
+	@iverilog -g2012 -c $(@D)/timescale.cf -s clusterd_sequencer -o $@ $<
 
 # Gather the drawn modulator core's schematic with the cells it holds
 build/netlist/modulator.spice: build/netlist/carrier.spice build/netlist/comparator.spice spice/modulator.spice
@@ -184,6 +196,19 @@ sequencer:
 # Run the sequencer through the stock OpenROAD flow on one core
 flow:
 	@bash scripts/seq_flow.sh
+
+# Record the enable and mute run at tt, with the sequencer and with hard switching
+enable-mute: netlist layout
+	@mkdir -p results
+	@{ signoff sim $(CONFIG) enable_mute enable_mute_hard --corner tt -j 2 --out build/enable_mute 2>&1 \
+	  || echo "run failed: enable_mute"; } | tee results/enable_mute.txt
+	@for bench in enable_mute enable_mute_hard; do \
+	  echo "== every figure of $$bench at tt" >>results/enable_mute.txt; \
+	  cat build/enable_mute/spec/$$bench/tt/run.log build/enable_mute/spec/$$bench/tt/post.log 2>/dev/null \
+	    | grep -E '^[A-Za-z0-9_]+ = ' >>results/enable_mute.txt \
+	    || echo "run failed: no figures from $$bench" | tee -a results/enable_mute.txt; \
+	done
+	@! grep -q "^run failed" results/enable_mute.txt
 
 # Plot two switching periods at tt
 plot: netlist

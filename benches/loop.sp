@@ -1,46 +1,72 @@
 clusterd loop gain and switching frequency
-.param t_dvdd=0 t_bias=10u t_loop=30u t_unmute=35u
-.param ripple_pk=0 ripple_hz=1k t_ripple=0
-.param inj_pk=0 inj_hz=10k t_inj=0
-.param t_vdd=0 t_dip=1 v_dip=3
-.include $ROOT/benches/amp_harness.spice
+.param t_en=0 t_off=1 t_mute=1 t_release=1
+.include $ROOT/benches/top_harness.spice
+xtop inp inn outp outn vcm iref clk en mute_req rst_n dvdd vdd 0 clusterd
 
-* +50 mV from power-up, -50 mV from 80 us
-vsrcp srcp vcm pwl(0 25m 80u 25m 80.005u -25m)
-vsrcn srcn vcm pwl(0 -25m 80u -25m 80.005u 25m)
+* -50 mV while the sequencer starts the loop muted, then +50 mV from 70 us,
+* whose zero crossing unmutes it, then -50 mV from 130 us
+vsrcp srcp vcm pwl(0 -25m 70u -25m 70.005u 25m 130u 25m 130.005u -25m)
+vsrcn srcn vcm pwl(0 25m 70u 25m 70.005u -25m 130u -25m 130.005u 25m)
 
 .control
 set num_threads=1
-save inp inn outp outn vcm vdd
-tran 5n 127.5u 0 20n
+save inp inn outp outn vcm vdd dvdd xtop.supply_ready xtop.en_bias xtop.en_switch xtop.unmute
+tran 5n 175u 0 20n
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 
-* settle at least 25 us after each step, average whole periods
-meas tran out_high avg vout from=60u to=80u
-meas tran out_low avg vout from=105u to=125u
-meas tran in_high avg vin from=60u to=80u
-meas tran in_low avg vin from=105u to=125u
+* sequencer steps, each preset so that a missing edge reads as -1
+let half = mean(v(dvdd)) / 2
+let t_ready = -1
+let t_bias = -1
+let t_switch = -1
+let t_unmute = -1
+meas tran t_ready when v(xtop.supply_ready)=$&half rise=1
+meas tran t_bias when v(xtop.en_bias)=$&half rise=1
+meas tran t_switch when v(xtop.en_switch)=$&half rise=1
+meas tran t_unmute when v(xtop.unmute)=$&half rise=1
+let t_ready_us = t_ready * 1e6
+let t_bias_us = t_bias * 1e6
+let t_switch_us = t_switch * 1e6
+let t_unmute_us = t_unmute * 1e6
+
+* settle at least 25 us after each step and after unmute, average whole periods
+meas tran out_high avg vout from=102.5u to=122.5u
+meas tran out_low avg vout from=155u to=175u
+meas tran in_high avg vin from=102.5u to=122.5u
+meas tran in_low avg vin from=155u to=175u
 let gain = (out_high - out_low) / (in_high - in_low)
 
-* ten periods of the bridge from 100 us
+* ten periods of the bridge from 102.5 us
 let mid = mean(v(vdd)) / 2
-meas tran tfirst when v(outp)=$&mid rise=1 from=100u
-meas tran tlast when v(outp)=$&mid rise=11 from=100u
+meas tran tfirst when v(outp)=$&mid rise=1 from=102.5u
+meas tran tlast when v(outp)=$&mid rise=11 from=102.5u
 let fsw = 10 / (tlast - tfirst) / 1e3
 
 * vcm ripple while switching
-meas tran vcm_pp pp v(vcm) from=60u to=80u
+meas tran vcm_pp pp v(vcm) from=102.5u to=122.5u
 let vcm_ripple = vcm_pp * 1e3
 
-* print only from a run that reached the end of its last window
+* print only from a run that reached the end of its last window, unmuted in time
 let run_end = time[length(time) - 1]
-if run_end < 125e-6 - 1e-9
+if run_end < 175e-6 - 1e-9
   echo "loop: the run stopped at $&run_end s, before its last window ended"
 else
-  echo "gain_vv = $&gain"
-  echo "fsw_khz = $&fsw"
-  echo "vcm_ripple_mvpp = $&vcm_ripple"
+  if t_ready < 0 | t_bias < 0 | t_switch < 0 | t_unmute < 0
+    echo "loop: the start did not finish (supply_ready, en_bias, en_switch, unmute at $&t_ready, $&t_bias, $&t_switch, $&t_unmute s)"
+  else
+    echo "t_ready_us = $&t_ready_us"
+    echo "t_bias_us = $&t_bias_us"
+    echo "t_switch_us = $&t_switch_us"
+    echo "t_unmute_us = $&t_unmute_us"
+    if t_unmute > 77.5e-6
+      echo "loop: unmute rose less than 25 us before the first window"
+    else
+      echo "gain_vv = $&gain"
+      echo "fsw_khz = $&fsw"
+      echo "vcm_ripple_mvpp = $&vcm_ripple"
+    end
+  end
 end
 .endc
 .end

@@ -664,3 +664,48 @@ In ``scripts/seq_flow.sh`` the first padding of the tie cell passed
 -masters``, and detailed placement stopped with DPL-0039, because the option
 takes master names. The padding now names the master directly, and the
 routed sequencer has a free site on each side of its one conb_1.
+
+Sequencer outputs never left reset in co-simulation
+---------------------------------------------------
+In a scratch deck of the sequencer alone, d_cosim held en_bias, en_switch,
+en_loop and unmute low for the whole run. The RTL sets no timescale, so Icarus
+counted in its default 1 s units, and d_cosim advances Icarus only in whole
+units, which it never reached. The sequencer is now compiled with a default
+timescale of 1 ns. A precision of 1 ps was tried first and gave time-reversal
+errors at output edges in the ``loop`` bench with trtol 7 (tt and ss_hot),
+because the solver steps back about 60 ps after such an edge and d_cosim calls
+any step back of more than one tick an error.
+
+Switching frequency read low after the second step
+--------------------------------------------------
+The first top-level ``loop`` bench stepped to -50 mV at 122.5 us, and the ten
+periods from 102.5 us ran past that step, so fsw_khz read 399.09 at tt and
+398.90 at ss_hot. The step now comes at 130 us, and the bench reads 400.0 at
+both.
+
+Tone window started too soon after unmute
+-----------------------------------------
+In the first top-level ``tone`` run at tt, the input crossed zero at 70 us but
+unmute rose at 77.6 us (zero_cross delay, two synchroniser cycles and one
+edge), 22.4 us before the window at 0.1 ms, so the bench printed no power. The
+window now runs from 0.125 to 1.125 ms, and the bench prints pout_mw only when
+unmute rose by 100 us.
+
+Gain moved with the solver's time-step tolerance
+------------------------------------------------
+With the sequencer's XSPICE devices ngspice lowers trtol from 7 to 1. The
+``loop`` bench at trtol 1 gave a gain of 4.0000 at tt and 3.9954 at ss_hot,
+within 0.012 % of a run whose only difference was 1 ps in place of 1 ns in
+the sequencer's time precision. At trtol 7 the same pair of runs gave 4.0126
+at tt and 3.9610 against 4.0206 at ss_hot. The loop bench keeps trtol 1, at
+5.7 minutes a corner instead of 1.75. The tone and enable/mute benches keep
+trtol 7, because the tone did not finish within 40 minutes at trtol 1 and
+their figures average over many periods.
+
+Conditional netlist broke the kit's models
+------------------------------------------
+The first enable/mute bench chose the sequencer or the hard-switched controls
+with ``.if``. With any ``.if`` in a deck that holds the kit's models, ngspice
+reported undefined kit parameters (rrdl, cp1f and more) and stopped. The hard
+switch is now a second deck, ``enable_mute_hard``, which shares
+``benches/enable_mute.spice`` with ``enable_mute``.

@@ -1,4 +1,6 @@
 """Test runner shared by the test scripts."""
+import subprocess
+import sys
 
 
 def run_tests(namespace):
@@ -17,3 +19,15 @@ def run_tests(namespace):
             print(f"ok   {name}", flush=True)
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0
+
+
+def run_script(script, path, timeout=300):
+    """Run a measure script on one file and return its exit code, figures and output."""
+    result = subprocess.run([sys.executable, str(script), str(path)], capture_output=True,
+                            text=True, timeout=timeout)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return result.returncode, figures, result.stdout

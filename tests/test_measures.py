@@ -58,15 +58,36 @@ def stopped_early(case, bench, full, short, figure):
 
 def test_tone_power():
     # 2 V peak across 8 ohm and 40 uH at 1 kHz carries 0.24988 A
-    expect("tone_known.cir", "tone.sp", {"pout_mw": (249.75, 0.002)})
+    expect("tone_known.cir", "tone.sp", {"pout_mw": (249.75, 0.002), "t_unmute_us": (72.5025, 0.0001)})
+
+
+def test_tone_late_unmute_fails():
+    # unmute less than 25 us before the window must give no power
+    stopped_early("tone_known.cir", "tone.sp", "pwl(0 0 72.5u 0 72.505u", "pwl(0 0 105u 0 105.005u", "pout_mw")
 
 
 def test_tone_truncated_fails():
-    stopped_early("tone_known.cir", "tone.sp", "tran 5n 1.1m", "tran 5n 0.6m", "pout_mw")
+    stopped_early("tone_known.cir", "tone.sp", "tran 5n 1.125m", "tran 5n 0.6m", "pout_mw")
 
 
 def test_loop_gain_and_frequency():
     expect("loop_known.cir", "loop.sp", {"gain_vv": (4.0, 0.002), "fsw_khz": (400.0, 0.001)})
+
+
+def test_loop_sequencer_steps():
+    # each step rises through dvdd/2 2.5 ns after it starts
+    expect("loop_known.cir", "loop.sp", {"t_ready_us": (7.0025, 0.0001), "t_bias_us": (17.5025, 0.0001),
+                                         "t_switch_us": (42.5025, 0.0001), "t_unmute_us": (75.0025, 0.0001)})
+
+
+def test_loop_late_unmute_fails():
+    # unmute less than 25 us before the first window must give no gain
+    stopped_early("loop_known.cir", "loop.sp", "pwl(0 0 75u 0 75.005u", "pwl(0 0 80u 0 80.005u", "gain_vv")
+
+
+def test_loop_missing_step_fails():
+    # an en_switch that never rises must give no figure at all
+    stopped_early("loop_known.cir", "loop.sp", "pwl(0 0 42.5u 0 42.505u 1.8)", "0", "t_unmute_us")
 
 
 def test_loop_gain_sign():
@@ -77,7 +98,7 @@ def test_loop_gain_sign():
 
 
 def test_loop_truncated_fails():
-    stopped_early("loop_known.cir", "loop.sp", "tran 5n 127.5u", "tran 5n 110u", "gain_vv")
+    stopped_early("loop_known.cir", "loop.sp", "tran 5n 175u", "tran 5n 165u", "gain_vv")
 
 
 def test_efficiency():

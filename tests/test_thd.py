@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Known-answer tests of the distortion analysis."""
 import math
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
+
+from runner import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "thd.py"
@@ -54,13 +55,7 @@ def write(path, time, signal, window_end):
 
 
 def run(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout
+    return run_script(SCRIPT, path)
 
 
 def test_known_tone(folder):

@@ -8,3 +8,9 @@ boutp outp 0 v = v(common) + v(fund) + v(third)
 boutn outn 0 v = v(common) - v(fund) - v(third)
 rspeaker outp spk 8
 lspeaker spk outn 40u
+* logic rail and the sequencer's steps, each 1.8 V in 5 ns
+vdvdd dvdd 0 1.8
+vready xtop.supply_ready 0 pwl(0 0 7u 0 7.005u 1.8)
+vbias xtop.en_bias 0 pwl(0 0 17.5u 0 17.505u 1.8)
+vswitch xtop.en_switch 0 pwl(0 0 42.5u 0 42.505u 1.8)
+vunmute xtop.unmute 0 pwl(0 0 72.5u 0 72.505u 1.8)
