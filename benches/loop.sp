@@ -3,6 +3,11 @@ clusterd loop gain and switching frequency
 .include $ROOT/benches/top_harness.spice
 xtop inp inn outp outn vcm iref clk en mute_req rst_n dvdd vdd 0 clusterd
 
+* Gear integration, because the trapezoid rule stopped with "timestep too
+* small" at a gate driver's body node at ff_cold once ngspice had lowered trtol
+* to 1 for the sequencer's XSPICE devices
+.option method=gear
+
 * -50 mV while the sequencer starts the loop muted, then +50 mV from 70 us,
 * whose zero crossing unmutes it, then -50 mV from 130 us
 vsrcp srcp vcm pwl(0 -25m 70u -25m 70.005u 25m 130u 25m 130.005u -25m)

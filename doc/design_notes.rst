@@ -709,3 +709,26 @@ with ``.if``. With any ``.if`` in a deck that holds the kit's models, ngspice
 reported undefined kit parameters (rrdl, cp1f and more) and stopped. The hard
 switch is now a second deck, ``enable_mute_hard``, which shares
 ``benches/enable_mute.spice`` with ``enable_mute``.
+
+Noise bench named every resistor unit
+-------------------------------------
+The first ``int1_noise`` bench summed the noise of the 64 Rin and Rfb units
+by instance name, to give the resistors' share. In the first CI run with the
+planted fault rin_string_short.patch, which leaves out one unit, ngspice
+stopped on the missing name, so the model's psrr row gave no value instead of
+failing on its figure. The bench now gives the total, A-weighted and at 1 kHz,
+and the switch correction only. Its first version gave the split at tt: the
+resistors 63 % of the output noise power at 1 kHz and 81 % over the band, and
+ota1 27.9 nV/rtHz referred to its input.
+
+Loop bench stopped at ff_cold at trtol 1
+----------------------------------------
+In the first CI run with the sequencer, the ``loop`` bench at ff_cold stopped
+with "timestep too small" at 43.2 us, just after en_switch rose, at the body
+node of a gate driver's MN5. ngspice had lowered trtol to 1 for the XSPICE
+devices. A 10 ns maximum step stopped the same way at 53 us, and trtol 2 and
+7 ran through. With Gear integration at trtol 1 every corner runs, and the
+gain reads 3.9993, 3.9983, 3.9988 and 4.0005 at tt, ss_hot, ss_cold and
+ff_cold, within 0.07 % of the trapezoid runs at tt, ss_hot and ss_cold
+(``signoff sim signoff/clusterd.toml loop --corner CORNER``). The bench now
+uses Gear integration.

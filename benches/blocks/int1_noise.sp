@@ -27,10 +27,8 @@ cservo servo 0 1k
 efbp fbb vcm vol='0.5 * (v(drive) + v(servo))'
 efbn fba vcm vol='-0.5 * (v(drive) + v(servo))'
 
-* integrator1 as its two parts, with vota in series with ota1's input for its gain
-xnet inp inn fba fbb int1p int1n suma sumb vcm unmute vdd vss integrator1_network
-vota suma suma_ota dc 0 ac 1
-xota suma_ota sumb int1p int1n vcm_ref en ib vdd vss ota1
+* integrator1
+xint1 inp inn fba fbb int1p int1n vcm vcm_ref unmute en ib vdd vss integrator1
 
 * A copy of the mute switch carries 10 uA a side to give its on-resistance.
 xswitch vcm vcm swp swn vcm unmute vdd vss mute_switch
@@ -50,22 +48,13 @@ echo "int1_noise: operating point done, switch $&ron_p and $&ron_n ohm"
 * density that reads nan, but as a power it keeps its sign and can be taken out.
 set sqrnoise
 
-* Sweep ota1's input first, for its gain to the output
-noise v(int1p,int1n) vota dec 20 20 20k
-setplot previous
-set ota_plot = $curplot
-let ota_gain = onoise_spectrum / inoise_spectrum
-
 * Sweep the bridge side with every source listed
 noise v(int1p,int1n) vfb dec 20 20 20k 1
 setplot previous
 
-* Count the points of both sweeps; a sweep that stopped leaves its count at zero
+* Count the points of the sweep; a sweep that stopped leaves its count at zero
 let points = 0
 let points = length(onoise_rsp)
-let ota_points = 0
-let ota_gain = {$ota_plot}.ota_gain
-let ota_points = length(ota_gain)
 echo "int1_noise: noise done, $&points points"
 
 * Refer every power to the bridge output
@@ -73,33 +62,16 @@ let frequency_hz = real(frequency)
 let gain = onoise_spectrum / inoise_spectrum
 let total = inoise_spectrum
 
-* Sum the network resistors, 16 units a side of Rin and of Rfb
-let resistors = total * 0
-foreach side p n
-  foreach string 0 1 2 3
-    foreach unit 0 1 2 3
-      let resistors = resistors + onoise_r.xnet.xrin{$side}{$string}_{$unit}.rbody
-      let resistors = resistors + onoise_r.xnet.xrin{$side}{$string}_{$unit}.rhead
-    end
-  end
-end
-foreach side a b
-  foreach string 0 1
-    foreach unit 0 1 2 3 4 5 6 7
-      let resistors = resistors + onoise_r.xnet.xrfb{$side}{$string}_{$unit}.rbody
-      let resistors = resistors + onoise_r.xnet.xrfb{$side}{$string}_{$unit}.rhead
-    end
-  end
-end
-let resistors = resistors / gain
+* The share of the resistors and of ota1 is not split here, because summing
+* them by instance name would tie the bench to the network's netlist.
 
 * Sum the mute switch as the kit models it
 let switch_model = total * 0
 foreach device 2 3 5 7 9
-  let switch_model = switch_model + onoise.m.xnet.xmute.xm{$device}.msky130_fd_pr__nfet_g5v0d10v5
+  let switch_model = switch_model + onoise.m.xint1.xnetwork.xmute.xm{$device}.msky130_fd_pr__nfet_g5v0d10v5
 end
 foreach device 1 4 6 8 10
-  let switch_model = switch_model + onoise.m.xnet.xmute.xm{$device}.msky130_fd_pr__pfet_g5v0d10v5
+  let switch_model = switch_model + onoise.m.xint1.xnetwork.xmute.xm{$device}.msky130_fd_pr__pfet_g5v0d10v5
 end
 let switch_model = switch_model / gain
 
@@ -108,9 +80,6 @@ let switch_model = switch_model / gain
 * output with that resistor's gain.
 let switch_ron = (onoise_rsp * {$op_plot}.ron_p + onoise_rsn * {$op_plot}.ron_n) / 100 / gain
 
-* Leave the rest to ota1 and the bench
-let bench = (onoise_rsp + onoise_rsn + onoise_rservo) / gain
-let ota = total - resistors - switch_model - bench
 let corrected = total - switch_model + switch_ron
 let density = sqrt(corrected)
 
@@ -125,10 +94,8 @@ let last = points - 1
 let df = frequency_hz[1,last] - frequency_hz[0,last - 1]
 let plain_mid = (corrected[1,last] + corrected[0,last - 1]) / 2
 let weighted_mid = (weighted[1,last] + weighted[0,last - 1]) / 2
-let resistor_mid = (resistors[1,last] + resistors[0,last - 1]) / 2
 let noise_out = sqrt(mean(df * plain_mid) * length(df)) * 1e6
 let noise_out_a = sqrt(mean(df * weighted_mid) * length(df)) * 1e6
-let resistor_share_band = 100 * mean(df * resistor_mid) / mean(df * plain_mid)
 
 * Interpolate at 1 kHz in log frequency, which the grid misses
 let below = 0
@@ -142,19 +109,11 @@ end
 let above = below + 1
 let w = ln(1000 / frequency_hz[below]) / ln(frequency_hz[above] / frequency_hz[below])
 let corrected_1k = corrected[below] + w * (corrected[above] - corrected[below])
-let resistors_1k = resistors[below] + w * (resistors[above] - resistors[below])
-let ota_1k = ota[below] + w * (ota[above] - ota[below])
 let switch_model_1k = switch_model[below] + w * (switch_model[above] - switch_model[below])
 let switch_ron_1k = switch_ron[below] + w * (switch_ron[above] - switch_ron[below])
-let ratio = gain / ota_gain
-let ratio_1k = ratio[below] + w * (ratio[above] - ratio[below])
 
 * Give densities in nV/rtHz; the kit's switch figure keeps its sign
 let out_1k = sqrt(corrected_1k) * 1e9
-let resistor_1k = sqrt(resistors_1k) * 1e9
-let resistor_share = 100 * resistors_1k / corrected_1k
-let ota_out_1k = sqrt(ota_1k) * 1e9
-let ota_in_1k = sqrt(ota_1k * ratio_1k) * 1e9
 let switch_model_nv = switch_model_1k / sqrt(abs(switch_model_1k)) * 1e9
 let switch_ron_nv = sqrt(switch_ron_1k) * 1e9
 let ron = {$op_plot}.ron_p
@@ -162,18 +121,13 @@ let ron = {$op_plot}.ron_p
 * write frequency (Hz) and output-referred density (V/rtHz)
 wrdata int1_noise.dat density
 
-* print only when both sweeps ran to 20 kHz
-if points < 61 | ota_points < 61
+* print only when the sweep ran to 20 kHz
+if points < 61
   echo "int1_noise: a noise sweep stopped early"
 else
   echo "noise_out_uv = $&noise_out"
   echo "noise_out_a_uv = $&noise_out_a"
   echo "noise_density_1k_nv = $&out_1k"
-  echo "ota1_input_density_1k_nv = $&ota_in_1k"
-  echo "ota1_output_density_1k_nv = $&ota_out_1k"
-  echo "resistor_density_1k_nv = $&resistor_1k"
-  echo "resistor_share_1k_pct = $&resistor_share"
-  echo "resistor_share_band_pct = $&resistor_share_band"
   echo "switch_kit_1k_nv = $&switch_model_nv"
   echo "switch_ron_1k_nv = $&switch_ron_nv"
   echo "switch_ron_ohm = $&ron"
