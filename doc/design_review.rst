@@ -8,8 +8,8 @@ whole amplifier at crossings, with supply ripple and with a 2 ns step, added
 cases 13 to 19. Each row gives the failing case, its severity, what changed and
 the run that now covers it. The figures in cases 1 to 12 are the reviewers'
 hand calculations from the plan; those in cases 13 to 19 come from the
-reviewers' transistor runs, which are not part of the project. Rows whose part
-is not built yet are also listed in ``signoff/pending``.
+reviewers' transistor runs, which are not part of the project. A case whose
+figure is still unmet is also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

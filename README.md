@@ -9,14 +9,23 @@ comparators, which compare the two sides of the second integrator's output
 with one shared triangle carrier. Both bridge halves are modulated, so the
 load sees three levels (BD modulation) and the halves switch in phase at
 idle. The switching frequency is 400 kHz, set by the bench clock, and the
-closed-loop gain is 4, set by res_high_po ratios.
+closed-loop gain is 4, set by res_high_po ratios. A soft-start sequencer in
+SystemVerilog turns the chip's requests (en, mute_req) into the four analog
+controls, changing the mute at input zero crossings so that the speaker
+hears no click.
+
+The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating
+conditions, the electrical characteristics at every corner, the power-up and
+mute sequence, typical curves, and how the design departs from the published
+one behind it.
 
 ```
  inp,inn ─mute─Rin─┬─[ ota1 ]─R2─[ ota2 ]─┬─ int2p ─[cmp A]─ drive ─ bridge ─ outn ─┐
                    │  C1          Rz,Cf,C2 └─ int2n ─[cmp B]─ drive ─ bridge ─ outp ─┤ 8 ohm + 40 uH
                    └────────── Rfb from outp, outn ──────────────────────────────────┘
  clk ─ level shifter ─ carrier (10 pF MIM, +/-8 uA from iref) ─> cmp A, cmp B
- en_bias, en_switch, en_loop, unmute ─ level shifters (held low by supply_good)
+ en, mute_req, rst_n, zc, supply_ready ─ sequencer (dvdd) ─ buf_2 ─ level shifters
+   ─ en_bias, en_switch, en_loop, unmute (held low by supply_good)
  iref ─ bias ─ every block;  vdd/2 ─ vcm_ref ─ vcm_buffer ─ vcm pin, mute return
  inp-inn ─ zero_cross ─ zc (dvdd)
 ```
@@ -24,24 +33,33 @@ closed-loop gain is 4, set by res_high_po ratios.
 ## Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone
-(commit 660f961, 8 cores; the commit after it changes only this README),
-which runs `signoff run` on
+(commit 13957bc, 8 cores; the commit after it changes only the README, the
+datasheet, the design review, the enable and mute record and the open
+items), which runs `signoff run` on
 `signoff/clusterd.toml` and `signoff/modulator.toml` side by side.
 `signoff sim signoff/clusterd.toml BENCH --corner CORNER` repeats any one of
 them. The modulator core (carrier and both comparators) is drawn, and every
 bench that holds it simulates its extracted netlist (capacitance only). The
 other blocks are simulated from their schematics, so the whole-amplifier rows
-are mixed: schematic blocks around the extracted core. The stability row is
-schematic alone.
+are mixed: schematic blocks around the extracted core. The tone and loop
+benches run clusterd, with its sequencer in Icarus, from the supply ramp. The
+stability row is schematic alone, and the model rows come from the loop
+model (`model/`), which runs the block benches that give its parameters at
+the same corner.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 kHz (mW) | at least 240 | 248.3 | | | | tone | extracted core |
-| Closed-loop gain (V/V) | 3.92 to 4.08 | 4.006 | 3.971 | 3.990 | 4.001 | loop | extracted core |
-| Switching frequency (kHz) | 396 to 404 | 400.1 | 399.9 | 400.0 | 400.0 | loop | extracted core |
+| Output power at 1 kHz (mW) | at least 240 | 248.3 | | | | tone, clusterd from power-up | extracted core |
+| Closed-loop gain (V/V) | 3.92 to 4.08 | 3.999 | 3.998 | 3.999 | 4.001 | loop, clusterd from power-up | extracted core |
+| Switching frequency (kHz) | 396 to 404 | 400.0 | 400.0 | 400.0 | 400.0 | loop, clusterd from power-up | extracted core |
 | Efficiency at 2 V DC (%) | at least 80 | 90.3 | 87.2 | 91.3 | 92.2 | efficiency | extracted core |
 | Idle supply current (mA) | at most 3.5 | 1.34 | | | | idle | extracted core |
 | Output offset, 3 sigma of 30 samples (mV) | at most 25 | 17.4 | | | | offset | extracted core |
+| THD+N, 1 kHz, 0.25 W, 200 mVpp ripple (%) | at most 0.05 | 0.0176 | 0.0227 | 0.0209 | 0.0138 | model | model |
+| PSRR at 1 kHz, 200 mVpp, 3 sigma (dB) | at least 65 | 77.7 | 75.0 | 75.3 | 76.7 | model | model |
+| Model against transistors, 100 mV step (% RMS) | at most 3 | 0.49 | 0.76 | 0.61 | 0.92 | agreement | model and extracted core |
+| THD+N, stretch (%) | at most 0.01 | 0.0176 | 0.0227 | 0.0209 | 0.0138 | model | model, missed |
+| Idle noise, A-weighted, stretch (uV) | at most 40 | 22.5 | 28.2 | 20.6 | 18.4 | model | estimate from .noise |
 | int1 phase margin (deg) | at least 55 | 83.3 | 83.1 | 97.1 | 83.2 | stability | schematic |
 | int2 phase margin (deg) | at least 55 | 91.5 | 91.5 | 98.6 | 91.3 | stability | schematic |
 | int1 CMFB phase margin (deg) | at least 55 | 78.2 | 79.6 | 80.7 | 76.8 | stability | schematic |
@@ -51,16 +69,25 @@ schematic alone.
 | Carrier start from en_bias (us) | at most 20 | 13.5 | 18.5 | 13.5 | 11.0 | startup | extracted core |
 | Output with en_bias low (mV, own row) | at most 10 | 0.0003 | 0.0004 | 0.0003 | 0.0004 | enable_guard | extracted core |
 | Core switching frequency (kHz), outa / outb | 396 to 404 | 400.1 / 400.0 | 400.0 / 399.7 | 400.2 / 400.0 | 400.0 / 400.0 | core (modulator) | extracted core |
+| Sequencer testbench failures | 0 | 0 | | | | seq_bench | RTL in Icarus |
+| Sequencer outputs unknown after reset | 0 | 0 | | | | seq_reset | RTL in Icarus |
+| Sequencer routing violations | 0 | 0 | | | | seq_flow | sky130hd, stock flow |
+| Sequencer worst slack, slow / fast corner (ns) | at least 0 | 0.151 / 0.086 | | | | seq_flow | sky130hd, 5 % derate |
+
+All four planted faults are caught: a sixteenth of ota2's Miller capacitance
+(int2 phase margin), a missing via in the drawn core's carrier jog (LVS), one
+input-resistor string of the first integrator a unit short (the model's
+PSRR), and a disable that drops en_switch on the same edge as unmute (the
+sequencer's testbench).
 
 The drawn core passes Magic's and KLayout's DRC with no error and matches its
 schematic in LVS; it measures 270.6 by 287.1 um (77,807 um2).
 
 ![Drawn modulator core](doc/modulator_layout.png)
 
-The layout plot is made by `make layout-png`. THD+N, PSRR, the model's
-agreement with the transistors and the idle noise belong to the loop model,
-which is not built yet, and neither is the sequencer. Everything that is not
-built or not met stands in `signoff/pending` with its reason.
+The layout plot is made by `make layout-png`. Everything that is not met
+stands in `signoff/pending` with its reason: the stretch THD+N of 0.01 %,
+and the bridge's gate-to-channel voltage at 5.5 V.
 
 ### Recorded runs
 
@@ -73,6 +100,12 @@ failures too.
 | `make power-up` | dvdd 50 us late, vdd late with every enable high, and a vdd dip to 3 V, at four corners | `results/power_up/` |
 | `make psrr` | the whole amplifier at tt with 200 mVpp of 1 kHz ripple, ten mismatch samples | `results/psrr_tt.txt` |
 | `make thd` | the 1 kHz tone at tt and ss_hot with a 2 ns maximum step | `results/thd.txt` |
+| `make model` | the loop model at four corners, with the parameters that it measured | `results/model.txt` |
+| `make agreement` | the model against the transistors for a 100 mV step at four corners | `results/agreement.txt` |
+| `make thd-agreement` | the model's THD+N against that of `make thd` at tt and its worst corner | `results/thd_agreement.txt` |
+| `make enable-mute` | enable, mute, release and disable in mid-tone at tt, with the sequencer and with hard switching | `results/enable_mute.txt` |
+| `make curves` | the datasheet's curves at tt (model THD+N and spectrum, efficiency, PSRR against frequency) | `results/curves.txt` and `doc/*.png` |
+| `make sequencer`, `make flow` | the sequencer's testbench and reset test, and the stock OpenROAD flow | printed |
 | `make loop-gain` | the switching loop's gain by injection at tt, ss_hot and ff_cold | `results/loop_gain.txt` |
 | `make block-NAME` | one block bench at four corners | `results/blocks/` |
 
@@ -113,6 +146,20 @@ Figures of the recorded runs:
   feedback tap): crossover 171 kHz with 57.3 deg of phase margin at tt,
   116 kHz and 68.1 deg at ss_hot, 241 kHz and 49.7 deg at ff_cold; 31.3,
   24.1 and 38.0 dB of loop gain at 15 kHz.
+- Loop model (`make model`): THD+N at 1 kHz and 0.25 W with 200 mVpp of
+  217 Hz ripple is 0.0176 % at tt, 0.0227 % at ss_hot, 0.0209 % at ss_cold
+  and 0.0138 % at ff_cold; PSRR at 1 kHz is 77.7, 75.0, 75.3 and 76.7 dB;
+  the idle noise estimate is 22.5, 28.2, 20.6 and 18.4 uV A-weighted. Its
+  THD+N reads 4.8 % under the transistors' at tt and 6.3 % under at ss_hot,
+  its worst corner (`make thd-agreement`). With every bridge edge held at its
+  zero-current delay it gives the same THD+N within 0.3 %, so what remains is
+  the modulator's phase error, not the dead time (design notes).
+- Enable and mute (`make enable-mute`, tt, 1 kHz at 0.5 V peak, requests at
+  tone peaks): the largest change of the 20 kHz-filtered output over one clock
+  period is 36.2 mV at enable, 32.5 mV at mute, 36.2 mV at release and 33.1 mV
+  at disable with the sequencer, against 155.9, 315.5, 316.1 and 288.4 mV when
+  the controls switch at the requests. The tone alone changes by 31.4 mV per
+  period at its zero crossings, which is the floor of this figure.
 
 ![Carrier, second integrator and bridge outputs at tt](doc/waves_tt.png)
 
@@ -136,21 +183,54 @@ bash .ci/run
 ```
 
 `make amp` runs the loop, efficiency and idle benches at tt in about
-three minutes each. `.ci/run` netlists every leaf cell, draws the modulator
-core (`make layout`), runs the tests in `tests/` (the known-answer tests of
-the bench measures, and those of the THD and PSRR scripts), prints the open
-items and runs `signoff run` on each configuration in `signoff/` side by side.
-On this machine (8 cores) it took 12 minutes (11 min 40 s at commit 660f961,
-with `HOME` an empty folder), most of it the 1 ms tone run and the offset
-samples.
+three to seven minutes each. `.ci/run` installs the Python packages of
+`requirements.txt` (numpy, scipy and numba for the model), netlists every leaf
+cell, compiles the sequencer for co-simulation, draws the modulator core
+(`make layout`), runs the tests in `tests/` (the known-answer tests of the
+bench measures, of the model's THD+N, PSRR and step measures, of the noise
+weighting and of the click measure), prints the open items and runs
+`signoff run` on each configuration in `signoff/` side by side.
+On this machine (8 cores) it took 29 min 46 s at commit 13957bc, with `HOME`
+an empty folder; the longest parts are the agreement's transistor steps, the
+offset samples, the tone and the planted fault that reruns the model at four
+corners.
 
 ## Sign-off
 
 The project needs `signoff`, the team's sign-off command, which judges the
 benches against the locked limits in `signoff/clusterd.limits.toml`. Only a
-last line of SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending`, the verdict is SIGNOFF OPEN, which CI accepts, and a
-SIGNOFF FAIL or ERROR fails CI.
+last line of SIGNOFF PASS is signed off. A failing row listed in
+`signoff/pending` gives SIGNOFF OPEN, which CI accepts, and a SIGNOFF FAIL or
+ERROR fails CI. At commit 13957bc both configurations ended with SIGNOFF PASS.
+The two items still open, the stretch THD+N and the bridge's gate-to-channel
+voltage at 5.5 V, are the project's own rows in `signoff/pending`, because no
+locked row fails on them: the stretch row is printed as missed and gates
+nothing, and the gate stress comes from the crossing runs.
+
+## Pins of clusterd
+
+clusterd is clusterd_amp with the soft-start sequencer. The sequencer runs
+from dvdd on clk and drives clusterd_amp's four controls through the kit's
+sky130_fd_sc_hd__buf_2 cells. In the benches its RTL runs in Icarus through
+ngspice's d_cosim, compiled by `make netlist` into
+`build/sequencer/clusterd_sequencer.vvp`.
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | 4.5 to 5.5 V | analog and bridge rail |
+| dvdd | supply | 1.62 to 1.98 V | logic rail of the sequencer, its buffers and the level-shifter inputs |
+| inp, inn | input | common mode at vcm | differential input, 0.5 V peak for 0.25 W |
+| vcm | output | vdd/2 | buffered reference for the input source |
+| iref | input | 10 uA into the pin | sets every bias current and the carrier amplitude |
+| clk | input | dvdd | 400 kHz, 50 % duty, for the carrier and the sequencer |
+| en | input | dvdd | high to play, low to stop |
+| mute_req | input | dvdd | high to mute while enabled |
+| rst_n | input | dvdd | low resets the sequencer and holds every control low |
+| outp, outn | output | 0 to vdd | bridge outputs to the speaker |
+
+The loop, tone and enable/mute benches run clusterd from the supply ramp with
+rst_n high and en raised at the start; the other whole-amplifier benches drive
+clusterd_amp's controls at 10, 30 and 35 us.
 
 ## Pins of clusterd_amp
 
@@ -169,25 +249,28 @@ SIGNOFF FAIL or ERROR fails CI.
 
 The bridge is held at vss until dvdd, iref and vdd above the supply_ready
 threshold are all present, and en_switch reaches the drivers only while
-en_bias is high. Raise en_bias first and allow 20 us for the carrier to
-centre. Then
-raise en_switch and en_loop together with unmute low, and raise unmute once
-the loop has settled. The benches use 10 us, 30 us and 35 us from the start
-of the supply ramp.
+en_bias is high. If you drive clusterd_amp from your own logic, raise
+en_bias first and allow 20 us for the carrier to centre, then raise en_switch
+and en_loop together with unmute low, and raise unmute at an input zero
+crossing once the loop has settled. The clusterd_amp benches use 10 us, 30 us
+and 35 us from the start of the supply ramp.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem schematics of the leaf cells |
-| `spice/` | hand-written SPICE above them: integrators, modulator, clusterd_loop and clusterd_amp |
+| `spice/` | hand-written SPICE above them: integrators, modulator, clusterd_loop, clusterd_amp and clusterd |
+| `rtl/` | the soft-start sequencer in SystemVerilog |
+| `flow/` | the sequencer's design files for the stock OpenROAD flow |
+| `model/` | the loop model, its block-bench runner, its THD+N, PSRR and step measures, and the noise weighting |
 | `layout/` | the Magic script that draws the modulator core |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `benches/` | ngspice decks of the whole amplifier, the stability bench and the block benches (`benches/blocks/`) |
 | `signoff/` | the sign-off configurations of the amplifier and the drawn core, the locked limits and the open items |
-| `results/` | recorded runs (block benches, crossings, power-up, PSRR, THD, loop gain) |
-| `doc/` | design review, design notes and plots |
-| `scripts/` | the THD, PSRR-summary and loop-gain scripts, and the plot scripts |
-| `tests/` | tests of the bench measures and scripts, their circuits in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `results/` | recorded runs (block benches, crossings, power-up, PSRR, THD, loop gain, model, agreement, enable and mute, curves) |
+| `doc/` | datasheet, design review, design notes and plots |
+| `scripts/` | the THD, click, PSRR-summary, loop-gain and THD-comparison scripts, the sequencer's simulation and flow scripts, and the plot scripts |
+| `tests/` | tests of the bench measures, scripts and model measures, their circuits in `tests/cases/`, the sequencer's testbench and reset test in `tests/sequencer/`, and the planted faults in `tests/faults/` |
 
-The THD script needs numpy and the waveform plot matplotlib (`pip install -r requirements.txt`); the layout plot runs with `$PYTHON_EXE`, which has the klayout module.
+The model needs numpy, scipy and numba, and the plots matplotlib (`pip install -r requirements.txt`); the layout plot runs with `$PYTHON_EXE`, which has the klayout module.
