@@ -471,7 +471,7 @@ Process and supply
    headroom. The 5 V devices are slower than thin-oxide 65 nm devices: the
    comparators take 27 to 35 ns from a carrier crossing to their output edge
    (``core_timing`` bench), and the bridge needs 10 mm of PMOS and 6 mm of
-   NMOS for a path under 1.1 ohm at ss_hot.
+   NMOS for a path under 1.1 ohm at ss_hot (``bridge_ron`` bench).
 
 Fixed clock against an input-modulated carrier
    The published carrier runs near 320 kHz at idle and rises with the input,

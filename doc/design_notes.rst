@@ -620,10 +620,12 @@ ngspice's integrated input noise drifted with the grid
 ------------------------------------------------------
 In the first ``int1_noise`` runs at tt, ngspice's own ``inoise_total`` read
 36.1 uV at 5 points a decade and 30.3 uV at 20, while the output-referred
-density integrated by the trapezoid rule gives 28.58 uV. That density agrees within 0.01 %
-with an exact power-law integration of each segment. ngspice integrates the input-referred power with the slope of
-the output power, which the integrator tilts by 1/f^2. The bench integrates
-the density itself, with and without the A-curve.
+density integrated by the trapezoid rule gives 28.58 uV. That integration
+agrees within 0.01 % with an exact power-law integration of each segment.
+ngspice integrates the input-referred power with the slope of the output
+power, which the integrator tilts by 1/f^2. The bench now writes the
+output-referred density, and the loop model integrates it (model/noise.py),
+with and without the A-curve.
 
 Mute switch noise read nan at ff_cold
 -------------------------------------

@@ -4,7 +4,8 @@ import numpy as np
 
 from model.analysis import three_sigma_db
 from model.loop import Loop
-from model.parameters import edge_table
+from model.noise import a_weighted_rms, read_density, rms
+from model.parameters import BenchError, edge_table
 
 SUPPLY_SAMPLES = 30
 
@@ -38,6 +39,16 @@ def supply_conversion(corner, samples=SUPPLY_SAMPLES):
                              figures=("psrr_pred_db",))
         rejection.append(values["psrr_pred_db"])
     return three_sigma_db(rejection), rejection
+
+
+def idle_noise(corner):
+    """Output noise over 20 Hz to 20 kHz, plain and A-weighted, from .noise of integrator1."""
+    corner.deck("benches/blocks/int1_noise.sp", figures=("noise_points",))
+    try:
+        frequency, density = read_density(corner.folder / "int1_noise" / "int1_noise.dat")
+        return rms(frequency, density), a_weighted_rms(frequency, density)
+    except (OSError, ValueError) as problem:
+        raise BenchError(f"int1_noise at {corner.name}: {problem}") from None
 
 
 def loop_from(figures, vdd, rejection_db=None):

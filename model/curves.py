@@ -5,9 +5,9 @@ import sys
 import numpy as np
 
 from model import analysis
-from model.build import describe, loop_from, measure_blocks
+from model.build import describe, idle_noise, loop_from, measure_blocks
 from model.parameters import BenchError, Corner
-from model.run import RIPPLE_PEAK, SETTLE_PERIODS, STEP, THD_PERIODS, THD_RIPPLE_HZ, TONE_HZ
+from model.run import TONE_HZ, distortion
 
 # differential input peaks, 0.4 mW to 0.36 W into 8 ohm
 INPUT_PEAKS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.55, 0.6)
@@ -17,7 +17,7 @@ def main():
     try:
         corner = Corner()
         figures = measure_blocks(corner)
-        noise = corner.deck("benches/blocks/int1_noise.sp", figures=("noise_out_uv",))
+        noise_rms, _ = idle_noise(corner)
     except BenchError as problem:
         print(f"curves: {problem}", file=sys.stderr)
         return 1
@@ -25,7 +25,6 @@ def main():
     loop = loop_from(figures, corner.vdd)
     print(f"curves: parameters at {corner.name}, without the supply conversion")
     print("\n".join(describe(loop)))
-    noise_rms = noise["noise_out_uv"] * 1e-6
 
     power = []
     thdn = []
@@ -33,10 +32,7 @@ def main():
     for peak in INPUT_PEAKS:
         print(f"curves: tone of {peak} V peak with supply ripple", flush=True)
         try:
-            result = loop.run(SETTLE_PERIODS + THD_PERIODS, step=STEP, tone=(peak, TONE_HZ),
-                              ripple=(RIPPLE_PEAK, THD_RIPPLE_HZ))
-            slices = len(result.speaker) // len(result.bridge)
-            window = result.speaker[SETTLE_PERIODS * slices:]
+            result, window = distortion(loop, peak=peak)
             value = analysis.thd_plus_noise(window, result.speaker_rate, TONE_HZ, noise_rms=noise_rms)
         except (analysis.MeasurementError, FloatingPointError, RuntimeError) as problem:
             print(f"curves: {problem}", file=sys.stderr)

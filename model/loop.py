@@ -138,6 +138,10 @@ class Result:
     speaker_rate: float        # slices a second
     centre_shift: np.ndarray   # outp pulse centre against the carrier peak, s
 
+    def speaker_after(self, periods):
+        """Speaker record from the start of clock period `periods` on."""
+        return self.speaker[periods * len(self.speaker) // len(self.bridge):]
+
 
 @njit(cache=False)
 def _interpolate(x, xs, ys):

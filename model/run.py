@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from model import analysis
-from model.build import describe, loop_from, measure_blocks, supply_conversion
+from model.build import describe, idle_noise, loop_from, measure_blocks, supply_conversion
 from model.parameters import BenchError, Corner
 
 TONE_HZ = 1e3
@@ -19,20 +19,18 @@ PSRR_PERIODS = 2000      # 5 ms, five ripple periods
 STEP = 1e-9
 
 
-def distortion(loop, step):
-    result = loop.run(SETTLE_PERIODS + THD_PERIODS, step=step, tone=(TONE_PEAK, TONE_HZ),
+def distortion(loop, step=STEP, peak=TONE_PEAK):
+    """The 1 kHz tone with 217 Hz supply ripple, and its record after settling."""
+    result = loop.run(SETTLE_PERIODS + THD_PERIODS, step=step, tone=(peak, TONE_HZ),
                       ripple=(RIPPLE_PEAK, THD_RIPPLE_HZ))
-    slices = len(result.speaker) // len(result.bridge)
-    window = result.speaker[SETTLE_PERIODS * slices:]
-    return result, window
+    return result, result.speaker_after(SETTLE_PERIODS)
 
 
 def main():
     try:
         corner = Corner()
         figures = measure_blocks(corner)
-        noise = corner.deck("benches/blocks/int1_noise.sp",
-                            figures=("noise_out_uv", "noise_out_a_uv"))
+        noise_rms, noise_a_rms = idle_noise(corner)
         rejection, samples = supply_conversion(corner)
     except BenchError as problem:
         print(f"model: {problem}", file=sys.stderr)
@@ -48,7 +46,6 @@ def main():
         # 1 kHz tone at 0.25 W with 217 Hz ripple, then the same at half the step
         print("model: tone with supply ripple", flush=True)
         result, window = distortion(loop, STEP)
-        noise_rms = noise["noise_out_uv"] * 1e-6
         thdn = analysis.thd_plus_noise(window, result.speaker_rate, TONE_HZ, noise_rms=noise_rms)
         _, window_fine = distortion(loop, STEP / 2)
         thdn_fine = analysis.thd_plus_noise(window_fine, result.speaker_rate, TONE_HZ,
@@ -69,8 +66,7 @@ def main():
         # idle output with 1 kHz ripple
         print("model: idle with 1 kHz supply ripple", flush=True)
         idle = loop.run(SETTLE_PERIODS + PSRR_PERIODS, step=STEP, ripple=(RIPPLE_PEAK, TONE_HZ))
-        slices = len(idle.speaker) // len(idle.bridge)
-        psrr = analysis.rejection_db(idle.speaker[SETTLE_PERIODS * slices:], idle.speaker_rate,
+        psrr = analysis.rejection_db(idle.speaker_after(SETTLE_PERIODS), idle.speaker_rate,
                                      TONE_HZ, RIPPLE_PEAK)
     except (analysis.MeasurementError, FloatingPointError, RuntimeError) as problem:
         print(f"model: {problem}", file=sys.stderr)
@@ -90,7 +86,7 @@ def main():
     print(f"thdn_flat_edges_pct = {100 * thdn_flat:.5f}")
     print(f"thdn_pct = {100 * thdn:.5f}")
     print(f"psrr_db = {psrr:.2f}")
-    print(f"noise_uv = {noise['noise_out_a_uv']:.2f}")
+    print(f"noise_uv = {noise_a_rms * 1e6:.2f}")
     return 0
 
 

@@ -29,6 +29,7 @@ aout [en_bias_d en_switch_d en_loop_d unmute_d] [en_bias_q en_switch_q en_loop_q
 + clusterd_logic_out
 
 * output buffers into the level shifters
+* buf_2 is ample: each drives one level-shifter input gate and about 30 fF of wire.
 xbuf_bias en_bias_q vss vss dvdd dvdd en_bias sky130_fd_sc_hd__buf_2
 xbuf_switch en_switch_q vss vss dvdd dvdd en_switch sky130_fd_sc_hd__buf_2
 xbuf_loop en_loop_q vss vss dvdd dvdd en_loop sky130_fd_sc_hd__buf_2

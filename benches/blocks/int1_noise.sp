@@ -83,19 +83,9 @@ let switch_ron = (onoise_rsp * {$op_plot}.ron_p + onoise_rsn * {$op_plot}.ron_n)
 let corrected = total - switch_model + switch_ron
 let density = sqrt(corrected)
 
-* A-weighting, IEC 61672, 0 dB at 1 kHz
-let f2 = frequency_hz^2
-let ra = 12194^2 * f2^2 / ((f2 + 20.6^2) * sqrt((f2 + 107.7^2) * (f2 + 737.9^2)) * (f2 + 12194^2))
-let weight = ra * 10^(2.0 / 20)
-let weighted = corrected * weight^2
-
-* Integrate by the trapezoid rule
+* The loop model integrates the written density over the band, with and
+* without the A-curve (model/noise.py).
 let last = points - 1
-let df = frequency_hz[1,last] - frequency_hz[0,last - 1]
-let plain_mid = (corrected[1,last] + corrected[0,last - 1]) / 2
-let weighted_mid = (weighted[1,last] + weighted[0,last - 1]) / 2
-let noise_out = sqrt(mean(df * plain_mid) * length(df)) * 1e6
-let noise_out_a = sqrt(mean(df * weighted_mid) * length(df)) * 1e6
 
 * Interpolate at 1 kHz in log frequency, which the grid misses
 let below = 0
@@ -125,8 +115,7 @@ wrdata int1_noise.dat density
 if points < 61
   echo "int1_noise: a noise sweep stopped early"
 else
-  echo "noise_out_uv = $&noise_out"
-  echo "noise_out_a_uv = $&noise_out_a"
+  echo "noise_points = $&points"
   echo "noise_density_1k_nv = $&out_1k"
   echo "switch_kit_1k_nv = $&switch_model_nv"
   echo "switch_ron_1k_nv = $&switch_ron_nv"
