@@ -134,7 +134,7 @@ Electrical characteristics
 Each figure names the bench that made it, at the corner of its column. The
 ``model`` rows come from the loop model, which takes its parameters from
 block benches at the same corner. Figures without a make target come from
-the CI run of ``bash .ci/run`` at commit 13957bc, and ``signoff sim signoff/clusterd.toml BENCH --corner CORNER``
+the CI run of ``bash .ci/run`` at commit 5ec5119, and ``signoff sim signoff/clusterd.toml BENCH --corner CORNER``
 repeats any of them.
 
 .. list-table::

@@ -33,9 +33,8 @@ one behind it.
 ## Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone
-(commit 13957bc, 8 cores; the commit after it changes only the README, the
-datasheet, the design review, the enable and mute record and the open
-items), which runs `signoff run` on
+(commit 5ec5119, 8 cores; the commit after it changes only this README and
+the datasheet's reference to the run), which runs `signoff run` on
 `signoff/clusterd.toml` and `signoff/modulator.toml` side by side.
 `signoff sim signoff/clusterd.toml BENCH --corner CORNER` repeats any one of
 them. The modulator core (carrier and both comparators) is drawn, and every
@@ -190,7 +189,7 @@ cell, compiles the sequencer for co-simulation, draws the modulator core
 bench measures, of the model's THD+N, PSRR and step measures, of the noise
 weighting and of the click measure), prints the open items and runs
 `signoff run` on each configuration in `signoff/` side by side.
-On this machine (8 cores) it took 29 min 46 s at commit 13957bc, with `HOME`
+On this machine (8 cores) it took 36 min 52 s at commit 5ec5119, with `HOME`
 an empty folder; the longest parts are the agreement's transistor steps, the
 offset samples, the tone and the planted fault that reruns the model at four
 corners.
@@ -201,7 +200,7 @@ The project needs `signoff`, the team's sign-off command, which judges the
 benches against the locked limits in `signoff/clusterd.limits.toml`. Only a
 last line of SIGNOFF PASS is signed off. A failing row listed in
 `signoff/pending` gives SIGNOFF OPEN, which CI accepts, and a SIGNOFF FAIL or
-ERROR fails CI. At commit 13957bc both configurations ended with SIGNOFF PASS.
+ERROR fails CI. At commit 5ec5119 both configurations ended with SIGNOFF PASS.
 The two items still open, the stretch THD+N and the bridge's gate-to-channel
 voltage at 5.5 V, are the project's own rows in `signoff/pending`, because no
 locked row fails on them: the stretch row is printed as missed and gates
