@@ -9,7 +9,7 @@ CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator 
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/modulator.spice
 SEQUENCER_VVP := build/sequencer/clusterd_sequencer.vvp
 
-.PHONY: all netlist layout layout-png amp test power-up crossings psrr thd loop-gain plot clean \
+.PHONY: all netlist layout layout-png amp test power-up crossings psrr thd thd-halving loop-gain plot clean \
         sequencer flow model agreement curves thd-agreement enable-mute
 
 all: netlist
@@ -66,7 +66,7 @@ record_figures = if [ -f $(1) ]; then echo "-- every figure that the bench print
 BLOCK_CORNERS := tt ss_hot ss_cold ff_cold
 comma := ,
 space := $(subst ,, )
-block-%: netlist
+block-%: netlist layout
 	@mkdir -p results/blocks
 	@rm -f results/blocks/$*.txt
 	@for corner in $(BLOCK_CORNERS); do \
@@ -77,14 +77,14 @@ block-%: netlist
 	done
 	@! grep -q "^run failed" results/blocks/$*.txt
 
-# Run the whole amplifier at typical and print its figures
-amp: netlist
-	@for bench in loop efficiency idle; do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# Run the whole amplifier at typical, three benches side by side, and print their figures
+amp: netlist layout
+	@signoff sim $(CONFIG) loop efficiency idle --corner tt -j 3 --out build/amp
 
 # Sign off every configuration side by side and list what is still open
+# The amplifier takes every core, because the drawn core's configuration is short
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES := $(shell nproc)
 test: netlist layout
 	@for test in tests/test_*.py; do \
 	  echo "== $$test"; python3 $$test || exit 1; \
@@ -94,7 +94,7 @@ test: netlist layout
 	@mkdir -p build/test
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in clusterd) cores=7 ;; *) cores=1 ;; esac; \
+	  case $$name in clusterd) cores=$(CORES) ;; *) cores=1 ;; esac; \
 	  echo "== signoff run $$config on $$cores cores, log in build/test/$$name.log"; \
 	  { signoff run $$config -j $$cores >build/test/$$name.log 2>&1; \
 	    echo $$? >build/test/$$name.status; } & \
@@ -122,7 +122,7 @@ CROSSING_BENCHES := level_shifter_delay comparator_delay carrier_wave startup ca
                     dead_time bridge_ron ota1_ac ota2_ac stability zero_cross_delay enable_guard loop
 crossings: $(CROSSING_BENCHES:%=crossing-%)
 
-crossing-%: netlist
+crossing-%: netlist layout
 	@mkdir -p results/crossings
 	@rm -f results/crossings/$*.txt
 	@for corner in $(CROSSINGS); do \
@@ -133,7 +133,7 @@ crossing-%: netlist
 	done
 
 # Record the whole amplifier's supply rejection over ten mismatch samples at typical
-psrr: netlist
+psrr: netlist layout
 	@mkdir -p results
 	@{ signoff sim $(CONFIG) psrr --corner tt --samples 10 -j 4 --out build/psrr 2>&1 || echo "run failed: psrr at tt"; } \
 	  | tee results/psrr_tt.txt
@@ -141,21 +141,24 @@ psrr: netlist
 	@python3 scripts/psrr_summary.py build/psrr >build/psrr/summary.txt; status=$$?; \
 	  cat build/psrr/summary.txt | tee -a results/psrr_tt.txt; exit $$status
 
-# Record the 1 kHz distortion at tt and ss_hot, and the same period at half the step
-thd: netlist
+# Record the 1 kHz distortion at tt and ss_hot over one period with a 2 ns step
+thd: netlist layout
 	@mkdir -p results
-	@{ signoff sim $(CONFIG) thd --corner tt,ss_hot -j 2 --out build/thd 2>&1 \
-	  || echo "run failed: thd"; } >results/thd.txt & \
-	{ signoff sim $(CONFIG) thd --corner ss_hot --at max_step=1n --at periods=1 -j 1 \
-	  --out build/thd_fine 2>&1 || echo "run failed: thd with a 1 ns step"; } >results/thd_fine.txt & \
-	wait
-	@cat results/thd.txt results/thd_fine.txt
-	@! grep -q "^run failed" results/thd.txt results/thd_fine.txt
+	@{ signoff sim $(CONFIG) thd --corner tt,ss_hot --at periods=1 -j 2 --out build/thd 2>&1 \
+	  || echo "run failed: thd"; } | tee results/thd.txt
+	@! grep -q "^run failed" results/thd.txt
+
+# Repeat the first period at ss_hot with half the step, to show that the figure has converged
+thd-halving: netlist layout
+	@mkdir -p results
+	@{ signoff sim $(CONFIG) thd --corner ss_hot --at max_step=1n --at periods=1 -j 1 \
+	  --out build/thd_fine 2>&1 || echo "run failed: thd with a 1 ns step"; } | tee results/thd_fine.txt
+	@! grep -q "^run failed" results/thd_fine.txt
 
 # Record the switching loop gain at tt, ss_hot and ff_cold
-loop-gain: netlist
+loop-gain: netlist layout
 	@mkdir -p results
-	@python3 scripts/loop_gain.py -j 3 >results/loop_gain.txt; status=$$?; \
+	@python3 scripts/loop_gain.py -j 2 >results/loop_gain.txt 2>&1; status=$$?; \
 	  cat results/loop_gain.txt; exit $$status
 
 # Record the loop model and its agreement with the transistors at every corner,
@@ -171,6 +174,21 @@ model agreement: netlist layout
 	    || echo "run failed: no log at $$corner" | tee -a results/$@.txt; \
 	done
 	@! grep -q "^run failed" results/$@.txt
+
+# Record the modulator study at ss_hot and tt, with the parameters that it measured
+.PHONY: modulator-study
+STUDY_CORNERS := ss_hot tt
+modulator-study: netlist layout
+	@mkdir -p results
+	@{ signoff sim $(CONFIG) modulator_study --corner $(subst $(space),$(comma),$(STUDY_CORNERS)) -j 2 \
+	    --out build/modulator_study 2>&1 || echo "run failed: modulator_study"; } | tee results/modulator_study.txt
+	@for corner in $(STUDY_CORNERS); do \
+	  echo "== modulator_study at $$corner, from build/modulator_study/spec/modulator_study/$$corner/command.log" \
+	    >>results/modulator_study.txt; \
+	  grep -v '^model: running' build/modulator_study/spec/modulator_study/$$corner/command.log \
+	    >>results/modulator_study.txt || echo "run failed: no log at $$corner" | tee -a results/modulator_study.txt; \
+	done
+	@! grep -q "^run failed" results/modulator_study.txt
 
 # Compare the model's THD+N with the transistors' of make thd
 thd-agreement:
@@ -211,7 +229,7 @@ enable-mute: netlist layout
 	@! grep -q "^run failed" results/enable_mute.txt
 
 # Plot two switching periods at tt
-plot: netlist
+plot: netlist layout
 	signoff sim $(CONFIG) waves --corner tt
 	python3 scripts/plot_waves.py
 

@@ -34,27 +34,26 @@ iinj 0 xmod.car sin(0 {i_inj} {f_inj} 0)
 .control
 set num_threads=1
 
-* Every window is 100 us, a whole number of periods of the carrier and of each
-* injection. The node impedance Z = V/I holds the loop: Z = 1 / (s C (1 + T)).
-* C comes from the 1 MHz run, where the loop gain is below 1e-3.
-let freqs = vector(8)
+* The node impedance Z = V/I holds the loop: Z = 1 / (s C (1 + T)).
+* C comes from the 1 MHz run, where the loop gain is below 1e-3. Every window is 100 us,
+* a whole number of periods of the carrier and of each injection. The four low
+* frequencies bracket the crossover, which lies between 21 and 32 kHz at every corner
+* and crossing (make crossings).
+let freqs = vector(5)
 let freqs[0] = 1e6
 let freqs[1] = 10e3
 let freqs[2] = 20e3
 let freqs[3] = 30e3
 let freqs[4] = 50e3
-let freqs[5] = 70e3
-let freqs[6] = 100e3
-let freqs[7] = 150e3
-let zr = vector(8)
-let zi = vector(8)
+let zr = vector(5)
+let zi = vector(5)
 let i0 = 50e-9
 let pi = 3.141592653589793
 let t1 = 60e-6
 let t2 = 160e-6
 let n = 0
 let failed = 0
-while n < 8
+while n < 5
   let f = freqs[n]
   alterparam f_inj = $&f
   reset
@@ -79,10 +78,10 @@ end
 let cnode = -1 / (2 * pi * freqs[0] * zi[0])
 
 * loop gain T = Z0 / Z - 1 with Z0 = 1 / (j w C)
-let tmag = vector(8)
-let pm = vector(8)
+let tmag = vector(5)
+let pm = vector(5)
 let n = 1
-while n < 8
+while n < 5
   let z0i = -1 / (2 * pi * freqs[n] * cnode)
   let zz = zr[n]^2 + zi[n]^2
   let tre = z0i * zi[n] / zz - 1
@@ -107,7 +106,7 @@ end
 let fc = -1
 let pmc = -1
 let n = 1
-while n < 7
+while n < 4
   if tmag[n] >= 1 & tmag[n + 1] < 1
     let x = log10(tmag[n]) / (log10(tmag[n]) - log10(tmag[n + 1]))
     let fc = 10^(log10(freqs[n]) + x * (log10(freqs[n + 1]) - log10(freqs[n])))

@@ -3,18 +3,18 @@ clusterd loop gain and switching frequency
 .include $ROOT/benches/top_harness.spice
 xtop inp inn outp outn vcm iref clk en mute_req rst_n dvdd vdd 0 clusterd
 
-* Gear integration, because the trapezoid rule stopped with "timestep too
-* small" at a gate driver's body node at ff_cold once ngspice had lowered trtol
-* to 1 for the sequencer's XSPICE devices
-.option method=gear
-
-* -50 mV while the sequencer starts the loop muted, then +50 mV from 70 us,
-* whose zero crossing unmutes it, then -50 mV from 130 us
-vsrcp srcp vcm pwl(0 -25m 70u -25m 70.005u 25m 130u 25m 130.005u -25m)
-vsrcn srcn vcm pwl(0 25m 70u 25m 70.005u -25m 130u -25m 130.005u 25m)
+* -250 mV while the sequencer starts the loop muted, then +250 mV from 70 us,
+* whose zero crossing unmutes it, then -250 mV from 130 us
+* The step is large, so that the solver's edge-timing error at trtol 7 counts little
+* against the 2 V step of the output (design notes).
+vsrcp srcp vcm pwl(0 -125m 70u -125m 70.005u 125m 130u 125m 130.005u -125m)
+vsrcn srcn vcm pwl(0 125m 70u 125m 70.005u -125m 130u -125m 130.005u 125m)
 
 .control
 set num_threads=1
+* Keep trtol at 7, which ngspice lowers to 1 for the sequencer's XSPICE devices; at 1 the
+* bench took 25 minutes a corner and needed Gear integration to finish at ff_cold.
+set xtrtol=7
 save inp inn outp outn vcm vdd dvdd xtop.supply_ready xtop.en_bias xtop.en_switch xtop.unmute
 tran 5n 175u 0 20n
 let vout = v(outp) - v(outn)

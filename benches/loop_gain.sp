@@ -2,14 +2,15 @@ clusterd switching loop gain by injection
 .param t_dvdd=0 t_bias=10u t_loop=30u t_unmute=35u
 .param ripple_pk=0 ripple_hz=1k t_ripple=0
 .param inj_hz=15k t_inj=50u inj_pk={inj_hz < 4.5k ? 1 : 0.25}
+.param vin_dc=0
 .param t_vdd=0 t_dip=1 v_dip=3
 .include $ROOT/benches/amp_harness.spice
 
-* input held at vcm
+* input at vcm, or vin_dc differential around it
 * The injection is 1 V below 4.5 kHz, where the loop holds the output to it and fb is
 * only the injection over the loop gain, and 0.25 V above, where 0.5 V compressed.
-vsrcp srcp vcm 0
-vsrcn srcn vcm 0
+vsrcp srcp vcm {vin_dc / 2}
+vsrcn srcn vcm {-vin_dc / 2}
 
 * window of whole periods of both the injection and the 400 kHz clock, 50 us after
 * the injection starts
@@ -28,7 +29,7 @@ rfrequency frequency 0 1k
 
 .control
 set num_threads=1
-save outp outn fbp fbn window_start window_end frequency
+save outp outn fbp fbn srcp srcn window_start window_end frequency
 echo "progress: whole amplifier with a differential injection"
 run
 
@@ -56,18 +57,31 @@ let gain_db = 10 * log10(gain_re^2 + gain_im^2)
 let out_pk = 2 * sqrt(out_c^2 + out_s^2)
 let fb_pk = 2 * sqrt(denominator)
 let frequency_khz = frequency / 1e3
+let vin_dc = v(srcp)[0] - v(srcn)[0]
+
+* count the periods of the injection and of the 2.5 us clock in the window
+* A window that cuts either one leaves the carrier's sidebands in the phasors.
+let injection_periods = frequency * (end - start)
+let clock_periods = (end - start) / 2.5e-6
+let injection_error = abs(injection_periods - floor(injection_periods + 0.5))
+let clock_error = abs(clock_periods - floor(clock_periods + 0.5))
 
 * print only from a run that reached the end of its window
 let run_end = time[length(time) - 1]
 if run_end < end - 1e-9
   echo "loop_gain: the run stopped at $&run_end s, before its window ended"
 else
-  echo "inj_khz = $&frequency_khz"
-  echo "out_pk_v = $&out_pk"
-  echo "fb_pk_v = $&fb_pk"
-  echo "loop_gain_re = $&gain_re"
-  echo "loop_gain_im = $&gain_im"
-  echo "loop_gain_db = $&gain_db"
+  if injection_error > 1e-6 or clock_error > 1e-6
+    echo "loop_gain: the window holds $&injection_periods injection and $&clock_periods clock periods"
+  else
+    echo "inj_khz = $&frequency_khz"
+    echo "vin_dc_v = $&vin_dc"
+    echo "out_pk_v = $&out_pk"
+    echo "fb_pk_v = $&fb_pk"
+    echo "loop_gain_re = $&gain_re"
+    echo "loop_gain_im = $&gain_im"
+    echo "loop_gain_db = $&gain_db"
+  end
 end
 .endc
 .end

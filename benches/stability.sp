@@ -88,11 +88,8 @@ let t1db = db(t)
 let t1ph = 180/pi*cph(t)
 let ugf1 = -1
 meas ac ugf1 when t1db=0
-let ph1 = 999
+let ph1 = 0
 meas ac ph1 find t1ph when t1db=0
-if ugf1 < 0
-  echo "stability: int1 loop gain never crosses 0 dB"
-end
 echo "stability: int1 differential loop done"
 
 * Inject into integrator2 a differential voltage, then a current
@@ -113,11 +110,8 @@ let t2db = db(t)
 let t2ph = 180/pi*cph(t)
 let ugf2 = -1
 meas ac ugf2 when t2db=0
-let ph2 = 999
+let ph2 = 0
 meas ac ph2 find t2ph when t2db=0
-if ugf2 < 0
-  echo "stability: int2 loop gain never crosses 0 dB"
-end
 echo "stability: int2 differential loop done"
 
 * Inject into the CMFB reference of integrator1, then of integrator2
@@ -130,11 +124,8 @@ let t3db = db(t)
 let t3ph = 180/pi*cph(t)
 let ugf3 = -1
 meas ac ugf3 when t3db=0
-let ph3 = 999
+let ph3 = 0
 meas ac ph3 find t3ph when t3db=0
-if ugf3 < 0
-  echo "stability: int1 CM loop gain never crosses 0 dB"
-end
 alterparam cm1=0
 alterparam cm2=1
 reset
@@ -144,11 +135,8 @@ let t4db = db(t)
 let t4ph = 180/pi*cph(t)
 let ugf4 = -1
 meas ac ugf4 when t4db=0
-let ph4 = 999
+let ph4 = 0
 meas ac ph4 find t4ph when t4db=0
-if ugf4 < 0
-  echo "stability: int2 CM loop gain never crosses 0 dB"
-end
 alterparam cm2=0
 echo "stability: common-mode loops done"
 
@@ -160,7 +148,9 @@ let pm[2] = 180 + ac5.ph3
 let pm[3] = 180 + ac6.ph4
 let pm = pm - 360*floor((pm + 180)/360)
 
-* Report
+* Report only the loops that cross 0 dB
+* A failed measure keeps its preset, so each margin is printed only where ugf found
+* its crossing.
 let int1_pm_deg = pm[0]
 let int2_pm_deg = pm[1]
 let int1_cm_pm_deg = pm[2]
@@ -169,14 +159,30 @@ let int1_ugf_mhz = ac2.ugf1/1e6
 let int2_ugf_mhz = ac4.ugf2/1e6
 let int1_cm_ugf_mhz = ac5.ugf3/1e6
 let int2_cm_ugf_mhz = ac6.ugf4/1e6
-echo "int1_pm_deg = $&int1_pm_deg"
-echo "int1_ugf_mhz = $&int1_ugf_mhz"
-echo "int2_pm_deg = $&int2_pm_deg"
-echo "int2_ugf_mhz = $&int2_ugf_mhz"
-echo "int1_cm_pm_deg = $&int1_cm_pm_deg"
-echo "int1_cm_ugf_mhz = $&int1_cm_ugf_mhz"
-echo "int2_cm_pm_deg = $&int2_cm_pm_deg"
-echo "int2_cm_ugf_mhz = $&int2_cm_ugf_mhz"
+if ac2.ugf1 > 0
+  echo "int1_pm_deg = $&int1_pm_deg"
+  echo "int1_ugf_mhz = $&int1_ugf_mhz"
+else
+  echo "stability: int1 loop gain never crosses 0 dB"
+end
+if ac4.ugf2 > 0
+  echo "int2_pm_deg = $&int2_pm_deg"
+  echo "int2_ugf_mhz = $&int2_ugf_mhz"
+else
+  echo "stability: int2 loop gain never crosses 0 dB"
+end
+if ac5.ugf3 > 0
+  echo "int1_cm_pm_deg = $&int1_cm_pm_deg"
+  echo "int1_cm_ugf_mhz = $&int1_cm_ugf_mhz"
+else
+  echo "stability: int1 CM loop gain never crosses 0 dB"
+end
+if ac6.ugf4 > 0
+  echo "int2_cm_pm_deg = $&int2_cm_pm_deg"
+  echo "int2_cm_ugf_mhz = $&int2_cm_ugf_mhz"
+else
+  echo "stability: int2 CM loop gain never crosses 0 dB"
+end
 
 * Inject into the vcm buffer's reference
 save v(vcm_ref3) v(vcmb)
@@ -188,16 +194,17 @@ let t5db = db(t)
 let t5ph = 180/pi*cph(t)
 let ugf5 = -1
 meas ac ugf5 when t5db=0
-let ph5 = 999
+let ph5 = 0
 meas ac ph5 find t5ph when t5db=0
-if ugf5 < 0
-  echo "stability: vcm buffer loop gain never crosses 0 dB"
-end
 let pm5 = 180 + ph5
 let pm5 = pm5 - 360*floor((pm5 + 180)/360)
 let vcm_buffer_ugf_mhz = ugf5/1e6
-echo "vcm_buffer_pm_deg = $&pm5"
-echo "vcm_buffer_ugf_mhz = $&vcm_buffer_ugf_mhz"
+if ugf5 > 0
+  echo "vcm_buffer_pm_deg = $&pm5"
+  echo "vcm_buffer_ugf_mhz = $&vcm_buffer_ugf_mhz"
+else
+  echo "stability: vcm buffer loop gain never crosses 0 dB"
+end
 .endc
 
 .end

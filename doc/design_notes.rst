@@ -601,12 +601,11 @@ still there. In scratch runs of the model with the parameters of that run at
 ss_hot, the 20 kHz-band residual within 6 deg of each load-current zero
 crossing had an RMS of 526 uV against 298 uV elsewhere, and with an ideal
 modulator (no comparator delay, no dead time, no on-resistance) 506 uV
-against 237 uV, at 0.0186 % THD+N. The burst and the flat odd harmonics are
-therefore the modulator's own phase error: near a zero crossing the two
-halves' pulses nearly coincide, and the second integrator's ripple moves the
-pulse centres by up to 38 ns (pulse_shift_ns), which the loop gain does not
-suppress. The published design removes it with its half-pulse tracking stage,
-which this design does not have.
+against 237 uV, at 0.0186 % THD+N. The burst and the flat odd harmonics were
+then put on the modulator's phase error, the second integrator's ripple moving
+the pulse centres by up to 38 ns (pulse_shift_ns). The entry "Residual
+distortion is ripple intermodulation, not phase error" below shows that this
+was wrong.
 
 In the same scratch runs, 2, 4 and 8 ns added to every hard-switched edge
 lowered THD+N from 0.0225 % to 0.0202, 0.0182 and 0.0155 % at ss_hot, because
@@ -734,3 +733,105 @@ gain reads 3.9993, 3.9983, 3.9988 and 4.0005 at tt, ss_hot, ss_cold and
 ff_cold, within 0.07 % of the trapezoid runs at tt, ss_hot and ss_cold
 (``signoff sim signoff/clusterd.toml loop --corner CORNER``). The bench now
 uses Gear integration.
+
+Residual distortion is ripple intermodulation, not phase error
+---------------------------------------------------------------
+The entry on the dead time put the remaining THD+N on the two comparators'
+phase error. The modulator study (``make modulator-study``, results in
+``results/modulator_study.txt``) tests that claim on the loop model with the
+parameters that it measured at ss_hot and tt. At ss_hot, with ideal delays,
+edges and on-resistance, a half-pulse modulator, whose pulse centres sit on
+the carrier peaks, gives 0.0196 % against 0.0188 % for the two comparators.
+Doubling C1 halves the pulse-centre shift (30.9 to 15.6 ns) and leaves
+THD+N at 0.01965 %. The same ideal loop switched at 800 kHz gives 0.0076 %.
+With the measured delays the half-pulse modulator gives 0.0234 % against
+0.0227 %, and its step response overshoots 39 % against 16 %, because it
+delays every falling edge by up to half a period. The residual is therefore
+the second integrator's ripple intermodulating with the carrier (a duty-cycle
+error that grows with the ripple at the comparators), and the half-pulse
+stage would not lower it. These figures are from the circuit before the
+outer-loop change below; the record in results/ is from today's circuit.
+
+Outer loop short of margin at ff_cold
+-------------------------------------
+With C2 at 12 units, ``make loop-gain`` put the switching loop's crossover at
+241 kHz at ff_cold with 49.7 deg of phase margin, and its phase stayed between
+-127 and -134 deg from 100 to 300 kHz, so no change of gain alone could reach
+55 deg. The loop model's own injection (outer_pm_deg of the ``model`` bench)
+follows the transistors within 1 to 4 deg and gave 50.8 deg there. With the
+model's delays, edges and OTA bandwidths set ideal one at a time at ff_cold,
+the comparator delay costs 3.9 deg, the OTAs 1.6 deg and the bridge edges
+0.3 deg; with all of them ideal the margin is still only 56.8 deg at
+207 kHz, where a double integrator with a 49 kHz zero would have 77 deg. Most
+of the lag is the modulator's own response to the ripple at its inputs,
+which grows with the crossover.
+
+Three changes were tried on the model, with the parameters of the last model
+record at ff_cold, tt and ss_hot (scratch runs, not kept), each with the THD+N
+at ss_hot:
+
+- Attempt 1, a lower zero through more C2 (16, 20 and 24 units): 54.7, 57.1
+  and 58.7 deg at ff_cold, for 0.0296, 0.0362 and 0.0424 % at ss_hot against
+  0.0227 %. This costs loop gain at every harmonic.
+- Attempt 2, a lower zero through more Rz (four units): the crossover moved
+  above 300 kHz at ff_cold and the margin fell.
+- Attempt 3, less gain above the zero, with R2 at four units and Rz at three
+  (Rz/R2 = 0.75): 56.9 deg at ff_cold and 0.0231 % at ss_hot with C2 at 12
+  units, and 58.4, 62.2 and 63.8 deg at ff_cold, tt and ss_hot with 0.0249 %
+  at 13 units. The crossover at ff_cold falls to about 165 kHz, where the
+  modulator's lag is small enough that the unchanged zero leads by more.
+
+Attempt 3 with 13 units of C2 is built in spice/integrator2.spice. A
+transistor check at ff_cold (the ``loop_gain`` bench at 100, 130, 160 and
+240 kHz on a scratch copy of the network) gave 0.74 dB and -121.3 deg at
+160 kHz and -3.47 dB and -121.4 deg at 240 kHz, a crossover near 173 kHz and
+58.7 deg, against the model's 58.4 deg.
+
+Loop bench at trtol 1 took 25 minutes a corner
+----------------------------------------------
+With Gear integration and the trtol of 1 that ngspice sets for the
+sequencer's XSPICE devices, the ``loop`` bench took 20 to 25 minutes a
+corner, more than a CI run may take. At trtol 7 with the trapezoid rule it
+takes 3.5 minutes at tt and 5.2 at ff_cold, but with the old +/-50 mV levels
+its gain had scattered by up to 1.5 %. The bench now steps the input by
++/-250 mV, so that the same edge-timing error counts a fifth as much. At tt
+it reads 3.9899 against 3.9986 for the same levels at trtol 1 with Gear
+integration (0.22 % apart), and 3.9962 at ff_cold (scratch copies of the
+bench, circuit before the outer-loop change).
+
+Tone bench over 20 minutes
+--------------------------
+The ``tone`` bench ran 1.125 ms of the whole amplifier and took 32 minutes.
+Over half a period the products with the 1 kHz sine and cosine hold the
+fundamental exactly and cancel every odd harmonic, so the bench now takes the
+power over 0.1 to 0.6 ms. On the circuit before the outer-loop change, a
+0.625 ms scratch copy read 248.34 mW over the half period from 0.125 ms,
+against 248.3 mW over the whole period of the CI record, in 18.4 CPU minutes.
+A 40 ns maximum step read 248.35 mW in the same time, because the bridge
+edges, not the step limit, set the number of time points.
+
+Carrier loop bench ran eight injections
+---------------------------------------
+The ``carrier_loop`` bench injected at eight frequencies, but the crossover
+lies between 21 and 32 kHz at every corner and crossing, so only 10, 20, 30
+and 50 kHz (and 1 MHz for the node capacitance) take part. It now runs those
+five and reads 65.76 deg at tt, as before. A 10 us window for the 1 MHz run
+was tried and moved the margin to 68.2 deg through the node capacitance, so
+every window stays 100 us.
+
+A stability run that never crossed 0 dB passed
+----------------------------------------------
+The ``stability`` bench preset each phase to 999 before its measure, so a
+loop that never crossed 0 dB printed a margin of 99 deg and passed the
+55 deg rows. Each margin is now printed only when its crossover measure found
+its crossing, and a known-answer case (``tests/cases/stability_known.cir``)
+checks both.
+
+The psrr fault reran the whole model
+------------------------------------
+The planted Rin fault failed the model's psrr row, which reran the whole loop
+model at four corners, about 25 CPU minutes, although the figure comes from
+the ``ota1_psrr`` bench alone. That bench now has its own row, every one of
+its 30 fixed-seed samples at tt at least 65 dB (79.8 dB at least,
+``signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30``),
+and the fault is aimed at it.

@@ -203,5 +203,108 @@ figure is still unmet is also listed in ``signoff/pending``.
        The kit's res_high_po model has no voltage coefficient.
      - design notes (gain spread over the crossings); make crossings (loop)
 
-The longest CI run is the 1 ms tone, which must start first. The 30 offset
-samples are whole-amplifier runs of 75 us each.
+The longest CI runs are the tone and the overload benches, which are listed
+first. The 30 offset samples are whole-amplifier runs of 80 us each.
+
+Review of the built specification
+---------------------------------
+
+The design that met every row of the specification was reviewed by reading
+its netlists, benches, scripts, records and documents, by a clean-clone CI
+run, and by a scratch copy of the loop model with the parameters of its
+record. Cases 20 to 29 came of it. The three power-stage cases (20, 24 and
+28) are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - At ff_cold and 5.5 V the bridge and final-driver devices see up to
+       about 5.8 V across the gate in the whole amplifier, above the kit's
+       5.5 V, because the device that is on carries the freewheeling current
+       in reverse.
+     - reliability
+     - Not built yet: gate rails clamped to about 5.0 V from the opposite
+       rail for the bridge gates, the pre-drivers and the sensing devices.
+     - ``signoff/pending`` (gate_overstress)
+   * - 21
+     - The ``stability`` bench preset each phase to 999, so a loop that never
+       crossed 0 dB printed a margin of 99 deg and passed.
+     - a check that passes when it cannot measure
+     - Each margin is printed only when its crossover was found, so the row
+       fails.
+     - ``tests/test_measures.py`` with ``tests/cases/stability_known.cir``
+       (known margins, and a loop that never crosses 0 dB)
+   * - 22
+     - The outer loop crossed over at 241 kHz at ff_cold with 49.7 deg; the
+       injection points included 200 kHz, the loop was measured at idle only,
+       and ``scripts/loop_gain.py`` kept failed and stale runs.
+     - costs margin
+     - R2 at four units with Rz at three lowers the gain above the zero and
+       the crossover (design notes, three attempts); the injection avoids
+       200 kHz, runs at idle and with 0.5 V DC, fails on any missing or failed
+       point and reads only its own runs.
+     - ``make loop-gain`` at tt, ss_hot and ff_cold; the model's
+       outer_loop_phase_margin row at every corner; ``tests/test_loop_gain.py``
+   * - 23
+     - The loop is conditionally stable and neither integrator is clamped,
+       and no bench overdrove the input.
+     - not shown at every corner
+     - Overload benches with a clipping tone and with a full-range DC input.
+     - ``overload`` and ``overload_dc`` rows at every corner
+   * - 24
+     - With en_bias low the comparators' output stages float, no figure gives
+       the shutdown current, and the vcm_ref divider alone draws 8.5 to
+       11 uA.
+     - costs margin
+     - Not built yet: gated pull-downs, a divider of four times the
+       resistance, the carrier's start leak gated.
+     - ``signoff/pending`` (shutdown)
+   * - 25
+     - The design notes, the datasheet and ``signoff/pending`` put the
+       residual THD+N on the modulator's phase error.
+     - wrong claim
+     - The model's study options (half-pulse and ideal modulators, C1
+       doubled, 800 kHz) show that it is the second integrator's ripple
+       intermodulating with the carrier; the documents are corrected and no
+       half-pulse stage is built.
+     - ``make modulator-study`` (recorded)
+   * - 26
+     - The model's PSRR equals the ``ota1_psrr`` bench's 3-sigma conversion by
+       construction, and the documents called it a model figure without
+       saying so.
+     - unclear claim
+     - The model prints the loop's own rejection (psrr_loop_db) beside it, and
+       the documents say what sets each. The planted Rin fault is aimed at
+       the ``ota1_psrr`` bench's own row.
+     - the ``model`` bench's figures; ota1_supply_rejection row
+   * - 27
+     - Records were missing or older than the code, the waveform plot came
+       from the first cut, and several datasheet figures disagreed with their
+       records or named no run.
+     - documents
+     - Every cited record is rerun on today's circuit and committed, the plot
+       is made again, and each figure names its run.
+     - the records in ``results/``
+   * - 28
+     - In every resting state the 6 mm NMOS is fully on, so an output shorted
+       to vdd draws about 3 A, and there is no over-current protection.
+     - blocks use in a vehicle
+     - Not built yet: all four bridge devices off at rest, an over-current
+       latch per half, and the sequencer's fault state with a retry.
+     - ``signoff/pending`` (short_protection)
+   * - 29
+     - On a fresh clone ``make amp`` stopped at once, because it did not build
+       the drawn core, and the README gave three to seven minutes where the
+       loop bench took about 20.
+     - a new user's first step fails
+     - Every simulating target builds the netlists and the drawn core, and
+       ``make amp`` runs its three benches side by side.
+     - ``make amp`` on a fresh clone (README)
+

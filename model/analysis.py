@@ -115,6 +115,34 @@ def step_error_pct(reference, candidate, step_size):
     return 100 * np.sqrt(np.mean((candidate - reference) ** 2)) / abs(step_size)
 
 
+def overshoot_pct(response, before, settled_count):
+    """Largest excursion past the settled level after a step, as a share of the step.
+
+    The level before the step is the mean of the first `before` samples and
+    the settled level the mean of the last `settled_count`.
+    """
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or before < 1 or settled_count < 1 or before + settled_count >= response.size:
+        raise MeasurementError("the step record is too short for its levels")
+    if not np.all(np.isfinite(response)):
+        raise MeasurementError("the step record holds values that are not finite")
+    initial = np.mean(response[:before])
+    settled = np.mean(response[-settled_count:])
+    size = settled - initial
+    if size == 0:
+        raise MeasurementError("the record holds no step")
+    return 100 * np.max((response[before:] - settled) * np.sign(size)) / abs(size)
+
+
+def largest_magnitude(values):
+    """The largest magnitude among the finite values, which must hold at least one."""
+    values = np.asarray(values, dtype=float)
+    finite = values[np.isfinite(values)]
+    if values.ndim != 1 or finite.size == 0:
+        raise MeasurementError("no finite value to take the largest of")
+    return float(np.max(np.abs(finite)))
+
+
 def worst_corner(figures, larger_is_worse=True):
     """The corner whose figure is worst, from a mapping of corner to figure."""
     if not figures:

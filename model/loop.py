@@ -52,6 +52,7 @@ class Loop:
     clock_hz: float = 400e3
     clock_start: float = 102.5e-9
     supply_conversion: float = 0.0
+    half_pulse: bool = False
 
     def state_space(self):
         """Continuous-time A and B of the loop filter and the speaker."""
@@ -101,12 +102,14 @@ class Loop:
         return transition[:STATES, :STATES].copy(), transition[:STATES, STATES:].copy()
 
     def run(self, periods, step=1e-9, tone=(0.0, 1e3), dc=0.0, input_step=(1.0, 0.0),
-            ripple=(0.0, 217.0), slices=20):
+            ripple=(0.0, 217.0), slices=20, injection=(0.0, 1e3, 0.0)):
         """Simulate whole clock periods.
 
         The bridge output is averaged over each period. The speaker voltage is
         averaged over slices of a period, so that the switching sidebands stay
-        above the audio band instead of folding into it.
+        above the audio band instead of folding into it. The injection (peak,
+        frequency, start) is a differential sine added to the bridge output on
+        its way into the feedback resistors, as in the loop-gain bench.
         """
         steps_per_period = int(round(1 / (self.clock_hz * step)))
         if abs(steps_per_period * step * self.clock_hz - 1) > 1e-9:
@@ -118,16 +121,17 @@ class Loop:
             self.vdd, ripple[0], ripple[1], tone[0], tone[1], dc, input_step[0], input_step[1],
             self.carrier_vpp, self.carrier_centre, self.carrier_peak_delay, 1 / self.clock_hz,
             self.cmp_rise, self.cmp_fall, self.ron_p, self.ron_n, self.supply_conversion,
-            self.clock_start,
+            self.clock_start, injection[0], injection[1], injection[2], float(self.half_pulse),
         ])
-        bridge, current, shift = _simulate(
+        bridge, bridge_slices, current, shift = _simulate(
             phi, gamma, settings, int(periods), steps_per_period, slices, step,
             np.asarray(self.edge_current, float), np.asarray(self.edge_rise, float),
             np.asarray(self.edge_fall, float))
         if not (np.all(np.isfinite(bridge)) and np.all(np.isfinite(current))):
             raise FloatingPointError("the loop model diverged")
         times = self.clock_start + np.arange(int(periods)) / self.clock_hz
-        return Result(times, bridge, current * self.r_load, self.clock_hz * slices, shift)
+        return Result(times, bridge, current * self.r_load, self.clock_hz * slices, shift,
+                      bridge_slices)
 
 
 @dataclass
@@ -137,6 +141,7 @@ class Result:
     speaker: np.ndarray        # speaker current times 8 ohm averaged over each slice, V
     speaker_rate: float        # slices a second
     centre_shift: np.ndarray   # outp pulse centre against the carrier peak, s
+    bridge_slices: np.ndarray  # outp - outn averaged over each slice, V
 
     def speaker_after(self, periods):
         """Speaker record from the start of clock period `periods` on."""
@@ -190,17 +195,36 @@ def _pop_done(queue_time, queue_state, count, t_end):
 
 
 @njit(cache=False)
+def _schedule(queue_time, queue_state, count, t_edge, state):
+    """Insert one bridge edge in time order and return the new count."""
+    if count >= queue_time.size:
+        raise RuntimeError("too many pending bridge edges")
+    slot = count
+    while slot > 0 and queue_time[slot - 1] > t_edge:
+        queue_time[slot] = queue_time[slot - 1]
+        queue_state[slot] = queue_state[slot - 1]
+        slot -= 1
+    queue_time[slot] = t_edge
+    queue_state[slot] = state
+    return count + 1
+
+
+@njit(cache=False)
 def _simulate(phi, gamma, settings, periods, steps_per_period, slices, step, edge_current,
               edge_rise, edge_fall):
     (vdd, ripple_amp, ripple_hz, tone_amp, tone_hz, dc, step_time, step_level, vpp, centre,
      peak_delay, period, cmp_rise, cmp_fall, ron_p, ron_n, conversion,
-     clock_start) = settings
+     clock_start, injection_peak, injection_hz, injection_start, half_pulse) = settings
     two_pi = 2 * np.pi
     peak = clock_start + peak_delay
 
-    x = np.zeros(phi.shape[0])
-    u = np.zeros(gamma.shape[1])
+    states = phi.shape[0]
+    inputs = gamma.shape[1]
+    x = np.zeros(states)
+    x_next = np.zeros(states)
+    u = np.zeros(inputs)
     bridge = np.zeros(periods)
+    bridge_slices = np.zeros(periods * slices)
     current = np.zeros(periods * slices)
     slice_steps = steps_per_period // slices
     shift = np.full(periods, np.nan)
@@ -233,6 +257,9 @@ def _simulate(phi, gamma, settings, periods, steps_per_period, slices, step, edg
             vin = dc + tone_amp * np.sin(two_pi * tone_hz * t_mid)
             if t_mid >= step_time:
                 vin += step_level
+            injected = 0.0
+            if t_mid >= injection_start:
+                injected = injection_peak * np.sin(two_pi * injection_hz * (t_mid - injection_start))
 
             # bridge levels with the on-resistance drop of the speaker current
             i_p = x[5]
@@ -261,18 +288,30 @@ def _simulate(phi, gamma, settings, periods, steps_per_period, slices, step, edg
 
             # advance the loop filter and the speaker
             u[0] = vin
-            u[1] = v_n - v_p
+            u[1] = v_n - v_p - injected
             u[2] = v_p - v_n
             u[3] = conversion * (supply - vdd)
             x_start4 = x[4]
             x_start5 = x[5]
-            x = phi @ x + gamma @ u
+
+            # Multiply out by hand, because numba's matrix product allocates every step
+            for row in range(states):
+                total = 0.0
+                for column in range(states):
+                    total += phi[row, column] * x[column]
+                for column in range(inputs):
+                    total += gamma[row, column] * u[column]
+                x_next[row] = total
+            x, x_next = x_next, x
             bridge_area += (v_p - v_n) * step
+            bridge_slices[p * slices + n // slice_steps] += (v_p - v_n) / slice_steps
             current[p * slices + n // slice_steps] += 0.5 * (x_start5 + x[5]) / slice_steps
 
             # Comparator crossings inside the step, found by linear interpolation;
             # each schedules its half's bridge edge after the comparator delay and the
-            # effective edge delay at the half's present current.
+            # effective edge delay at the half's present current. The half-pulse study
+            # modulator takes only the rising crossing and mirrors its bridge edge about
+            # the next carrier peak to make the falling one.
             for half in range(2):
                 side = -0.5 if half == 0 else 0.5
                 before = _carrier(t, vpp, centre, peak, period) - side * x_start4
@@ -284,19 +323,18 @@ def _simulate(phi, gamma, settings, periods, steps_per_period, slices, step, edg
                     if new_sign == 1:
                         t_bridge = t_cross + cmp_rise + _interpolate(half_current, edge_current,
                                                                      edge_rise)
-                    else:
+                        count[half] = _schedule(queue_time[half], queue_state[half], count[half],
+                                                t_bridge, 1)
+                        if half_pulse:
+                            t_peak = peak + np.ceil((t_cross - peak) / period) * period
+                            count[half] = _schedule(queue_time[half], queue_state[half],
+                                                    count[half], max(2 * t_peak - t_bridge, t_bridge),
+                                                    0)
+                    elif not half_pulse:
                         t_bridge = t_cross + cmp_fall + _interpolate(half_current, edge_current,
                                                                      edge_fall)
-                    if count[half] >= 8:
-                        raise RuntimeError("too many pending bridge edges")
-                    slot = count[half]
-                    while slot > 0 and queue_time[half, slot - 1] > t_bridge:
-                        queue_time[half, slot] = queue_time[half, slot - 1]
-                        queue_state[half, slot] = queue_state[half, slot - 1]
-                        slot -= 1
-                    queue_time[half, slot] = t_bridge
-                    queue_state[half, slot] = new_sign
-                    count[half] += 1
+                        count[half] = _schedule(queue_time[half], queue_state[half], count[half],
+                                                t_bridge, 0)
                     sign[half] = new_sign
         bridge[p] = bridge_area / (steps_per_period * step)
-    return bridge, current, shift
+    return bridge, bridge_slices, current, shift

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model import analysis
+from model import analysis, outer
 from model.build import describe, idle_noise, loop_from, measure_blocks, supply_conversion
 from model.parameters import BenchError, Corner
 
@@ -17,6 +17,7 @@ SETTLE_PERIODS = 400     # 1 ms of clock periods before any window
 THD_PERIODS = 4000       # 10 ms, ten tone periods
 PSRR_PERIODS = 2000      # 5 ms, five ripple periods
 STEP = 1e-9
+LOOP_REJECTION_FLOOR_DB = 200.0   # 10 pV of output for the 100 mV ripple
 
 
 def distortion(loop, step=STEP, peak=TONE_PEAK):
@@ -68,6 +69,19 @@ def main():
         idle = loop.run(SETTLE_PERIODS + PSRR_PERIODS, step=STEP, ripple=(RIPPLE_PEAK, TONE_HZ))
         psrr = analysis.rejection_db(idle.speaker_after(SETTLE_PERIODS), idle.speaker_rate,
                                      TONE_HZ, RIPPLE_PEAK)
+
+        # The same without the supply conversion, which leaves the switching loop's own
+        # rejection. Both halves are alike at idle, so the differential output can hold
+        # no ripple at all, and the figure is then printed at a stated floor.
+        alone = copy.copy(loop)
+        alone.supply_conversion = 0.0
+        idle_alone = alone.run(SETTLE_PERIODS + PSRR_PERIODS, step=STEP, ripple=(RIPPLE_PEAK, TONE_HZ))
+        psrr_loop = analysis.rejection_db(idle_alone.speaker_after(SETTLE_PERIODS),
+                                          idle_alone.speaker_rate, TONE_HZ, RIPPLE_PEAK)
+
+        # outer loop gain by injection at idle
+        print("model: outer loop gain by injection at idle", flush=True)
+        points, crossover_hz, margin = outer.measure(loop, step=STEP)
     except (analysis.MeasurementError, FloatingPointError, RuntimeError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -86,6 +100,12 @@ def main():
     print(f"thdn_flat_edges_pct = {100 * thdn_flat:.5f}")
     print(f"thdn_pct = {100 * thdn:.5f}")
     print(f"psrr_db = {psrr:.2f}")
+    if psrr_loop >= LOOP_REJECTION_FLOOR_DB:
+        level = "no 1 kHz at all" if np.isinf(psrr_loop) else f"1 kHz at {psrr_loop:.1f} dB under the ripple"
+        print(f"model: without the supply conversion the idle output holds {level}, "
+              f"so psrr_loop_db is printed at its {LOOP_REJECTION_FLOOR_DB:.0f} dB floor")
+    print(f"psrr_loop_db = {min(psrr_loop, LOOP_REJECTION_FLOOR_DB):.2f}")
+    print("\n".join(outer.report(points, crossover_hz, margin)))
     print(f"noise_uv = {noise_a_rms * 1e6:.2f}")
     return 0
 

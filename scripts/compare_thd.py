@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.analysis import MeasurementError, worst_corner  # noqa: E402
 
-SUMMARY = re.compile(r"^(?P<bench>model|thd) (?P<corner>[a-z_]+): (?P<figures>.*)$")
+SUMMARY = re.compile(r"^(?P<bench>model|thd) (?P<corner>[a-z_]+)(?: periods=[0-9.]+)?: (?P<figures>.*)$")
 
 
 def read_summary(path, bench):

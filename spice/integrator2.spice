@@ -2,13 +2,18 @@
 
 .subckt integrator2_network inp inn outp outn suma sumb vss
 
-* input resistors, three 50 kOhm units a side
+* input resistors, four 50 kOhm units a side
+* Four units instead of three lower the loop's gain above the zero to 0.75 of Rz/R2 = 1, which
+* brings the outer crossover at ff_cold from 241 to about 170 kHz, where the modulator's own
+* phase lag is smaller (loop_gain bench and the model's outer-loop margin)
 xr2a0 inp ina1 vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
 xr2a1 ina1 ina2 vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
-xr2a2 ina2 suma vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
+xr2a2 ina2 ina3 vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
+xr2a3 ina3 suma vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
 xr2b0 inn inb1 vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
 xr2b1 inb1 inb2 vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
-xr2b2 inb2 sumb vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
+xr2b2 inb2 inb3 vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
+xr2b3 inb3 sumb vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
 
 * zero resistors, three units a side
 xrza0 suma rza1 vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
@@ -23,9 +28,9 @@ xrzb2 rzb2 zb vss sky130_fd_pr__res_high_po W=1.41 L=216 mult=1 m=1
 xcfa suma za sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 xcfb sumb zb sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 
-* integrating capacitors, 12 units of 1.82 pF a side (21.8 pF), bottom plate on the output;
-* with Rz the zero sits at 49 kHz, which keeps 4.4 dB more loop gain at the tone's harmonics
-* than 20 units did, at the cost of some outer-loop phase margin (loop_gain bench)
+* integrating capacitors, 13 units of 1.82 pF a side (23.7 pF), bottom plate on the output;
+* with Rz the zero sits at 45 kHz; 13 units rather than 12 buy 1.5 deg of outer-loop margin
+* at ff_cold for 8 % more THD+N at ss_hot (model)
 xc2a0 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2a1 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2a2 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
@@ -38,6 +43,7 @@ xc2a8 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2a9 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2a10 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2a11 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xc2a12 za outn sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b0 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b1 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b2 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
@@ -50,10 +56,11 @@ xc2b8 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b9 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b10 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 xc2b11 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xc2b12 zb outp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * wire loads, estimated
 * A summing node has about 50 um of wire to the OTA gates (0.05 pF). An output carries the bottom plate
-* of its 22 pF array (0.14 pF) and the wire to the comparators; the comparator gates are not included.
+* of its 24 pF array (0.15 pF) and the wire to the comparators; the comparator gates are not included.
 cwire_suma suma vss 0.05p
 cwire_sumb sumb vss 0.05p
 cwire_outp outp vss 0.26p

@@ -62,12 +62,12 @@ def test_tone_power():
 
 
 def test_tone_late_unmute_fails():
-    # unmute less than 25 us before the window must give no power
-    stopped_early("tone_known.cir", "tone.sp", "pwl(0 0 72.5u 0 72.505u", "pwl(0 0 105u 0 105.005u", "pout_mw")
+    # unmute less than 20 us before the window must give no power
+    stopped_early("tone_known.cir", "tone.sp", "pwl(0 0 72.5u 0 72.505u", "pwl(0 0 82u 0 82.005u", "pout_mw")
 
 
 def test_tone_truncated_fails():
-    stopped_early("tone_known.cir", "tone.sp", "tran 5n 1.125m", "tran 5n 0.6m", "pout_mw")
+    stopped_early("tone_known.cir", "tone.sp", "tran 5n 0.6m", "tran 5n 0.35m", "pout_mw")
 
 
 def test_loop_gain_and_frequency():
@@ -122,6 +122,51 @@ def test_psrr():
 
 def test_psrr_truncated_fails():
     stopped_early("psrr_known.cir", "psrr.sp", "tran 5n 3.1m", "tran 5n 1.6m", "psrr_db")
+
+
+STABILITY_LOOPS = {"1": "int1", "2": "int2", "3": "int1_cm", "4": "int2_cm", "5": "vcm_buffer"}
+
+
+def two_pole_answer(gain, first_pole, second_pole):
+    # solve (1 + f^2/fa^2)(1 + f^2/fb^2) = k^2 for f^2, then add both pole phases
+    a, b = first_pole ** 2, second_pole ** 2
+    linear = 1 / a + 1 / b
+    square = (-linear + math.sqrt(linear ** 2 - 4 * (1 - gain ** 2) / (a * b))) * a * b / 2
+    crossover = math.sqrt(square)
+    margin = 180 - math.degrees(math.atan(crossover / first_pole) + math.atan(crossover / second_pole))
+    return crossover, margin
+
+
+def stability_parameters():
+    text = (CASES / "stability_known.cir").read_text()
+    return {name: float(value) for name, value in re.findall(r"\b(k\d|fa\d|fb\d)=(\S+)", text)}
+
+
+def test_stability_margins():
+    # each loop's margin within 0.1 %, and its crossover within 0.3 %
+    parameters = stability_parameters()
+    wanted = {}
+    for number, name in STABILITY_LOOPS.items():
+        crossover, margin = two_pole_answer(parameters[f"k{number}"], parameters[f"fa{number}"],
+                                            parameters[f"fb{number}"])
+        print(f"  {name}: {crossover / 1e6:.4f} MHz, {margin:.3f} deg expected")
+        wanted[f"{name}_pm_deg"] = (margin, 0.001)
+        wanted[f"{name}_ugf_mhz"] = (crossover / 1e6, 0.003)
+    expect("stability_known.cir", "stability.sp", wanted)
+
+
+def test_stability_no_crossing_prints_no_margin():
+    # drop one loop's gain to 0.5 at a time, so that it never reaches 0 dB
+    parameters = stability_parameters()
+    for number, name in STABILITY_LOOPS.items():
+        gain = f"k{number}={parameters[f'k{number}']:g} "
+        figures, errors = run("stability_known.cir", "stability.sp",
+                              lambda text: text.replace(gain, f"k{number}=0.5 "))
+        assert f"{name}_pm_deg" not in figures and f"{name}_ugf_mhz" not in figures, (name, figures)
+        others = [f"{other}_pm_deg" for other in STABILITY_LOOPS.values() if other != name]
+        assert all(other in figures for other in others), (name, figures)
+        assert all(f"ugf{number}" in line or f"ph{number}" in line for line in errors), errors
+        print(f"  {name}: no margin printed")
 
 
 def main():
