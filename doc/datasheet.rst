@@ -62,7 +62,7 @@ Pins
    * - vcm
      - output
      - vdd/2
-     - buffered reference for the input source, under 600 ohm to 400 kHz
+     - buffered reference for the input source
    * - iref
      - input
      - 10 uA into the pin
@@ -308,12 +308,15 @@ output, and the stock flow no routing violation, with a worst slack of
 0.151 ns at the slow corner and 0.086 ns at the fast corner (5 % derate),
 both hold checks (``seq_bench``, ``seq_reset`` and ``seq_flow``).
 
-The loop model reads within 6.3 % of the transistors' THD+N at tt and at its
-worst corner, ss_hot (0.0176 against 0.0185 % and 0.0227 against 0.0242 %,
-``make thd-agreement``), and its PSRR at tt is 0.8 dB under the whole
-amplifier's lower bound from ``make psrr``. Its THD+N includes the noise
-estimate, and its PSRR takes the first integrator's supply conversion at 3
-sigma over 30 fixed-seed samples at each corner.
+The loop model reads 5.2 % under the transistors' THD+N at tt and 6.9 % under
+at its worst corner, ss_hot (0.0192 against 0.0203 % and 0.0249 against
+0.0267 %, ``make thd-agreement``). Its THD+N includes the noise estimate. Its
+PSRR is the first integrator's supply conversion at 3 sigma over 30
+fixed-seed samples of the ``ota1_psrr`` bench at each corner, because the
+switching loop alone converts no supply ripple into differential output in
+the model (psrr_loop_db prints its floor of 200 dB). The whole amplifier's own
+figure from ``make psrr``, 78.5 dB at 3 sigma, was taken before the last loop
+change and is a lower bound.
 
 Power-up, enable and mute
 -------------------------
@@ -469,8 +472,8 @@ Process and supply
    clusterd runs from 4.5 to 5.5 V on g5v0d10v5 devices, so the 0.25 W of the
    chime needs only 2 V peak at the speaker and the loop has more than 2 V of
    headroom. The 5 V devices are slower than thin-oxide 65 nm devices: the
-   comparators take 27 to 35 ns from a carrier crossing to their output edge
-   (``core_timing`` bench), and the bridge needs 10 mm of PMOS and 6 mm of
+   comparators take 22.5 to 35.4 ns from a carrier crossing to their output
+   edge over the four corners (``core_timing`` bench, ``make model``), and the bridge needs 10 mm of PMOS and 6 mm of
    NMOS for a path under 1.1 ohm at ss_hot (``bridge_ron`` bench).
 
 Fixed clock against an input-modulated carrier
@@ -485,18 +488,23 @@ Modulator
    rebuilds each pulse from a half-pulse with a tracking capacitor, so that
    every pulse is centred on the carrier peak. clusterd uses two plain
    continuous-time comparators against one carrier. Its pulse centres move
-   with the signal by up to 28 to 38 ns (pulse_shift_ns, ``make model``), and
-   the loop model shows that this phase error, not the dead time, sets the
-   THD: with an ideal comparator and bridge the same loop gives 0.0186 % at
-   ss_hot, against 0.0227 % with every measured block (design notes).
+   with the signal by up to 28 to 37 ns (pulse_shift_ns, ``make model``), but
+   this shift does not set the THD. In the loop model at ss_hot with ideal
+   delays, edges and on-resistance, a half-pulse modulator with no shift gives
+   0.0215 % against 0.0207 % for the two comparators, and doubling C1 halves
+   the shift and leaves 0.0220 %, while the same ideal loop switched at
+   800 kHz gives 0.0086 % (``make modulator-study``). What remains is the
+   second integrator's ripple intermodulating with the carrier. The half-pulse
+   stage would also delay every falling edge by up to half a period, which
+   raises the step overshoot from 18 to 28 % at ss_hot in the same study.
 
 Loop filter
    The published filter is a double-feedback loop of two second-order
    integrators with 126 dB of loop gain at 1 kHz. clusterd has one feedback
-   path through two integrators, the second with a zero at 49 kHz, and 67 to
-   77 dB of loop gain at 1 kHz (``make loop-gain``; 74.4 dB at tt). The
-   crossover moves from 116 kHz at ss_hot to 241 kHz at ff_cold, where 49.7
-   deg of phase margin is left.
+   path through two integrators, the second with a zero at 45 kHz and a gain
+   of 0.75 above it, and 66 to 76 dB of loop gain at 1 kHz (``make
+   loop-gain``; 71.2 dB at tt). The crossover moves from 80.5 kHz at ss_hot to
+   171.9 kHz at ff_cold, with 58.7 to 64.4 deg of phase margin.
 
 Figures that follow
    .. list-table::
@@ -508,7 +516,7 @@ Figures that follow
         - clusterd
       * - THD+N at 1 kHz
         - 0.0027 % at 500 mW, 3.6 V
-        - 0.0176 % at 250 mW, tt (model), 0.0227 % at ss_hot
+        - 0.0192 % at 250 mW, tt (model), 0.0249 % at ss_hot
       * - PSRR at 1 kHz, 200 mVpp
         - 90 dB (101 dB at 217 Hz)
         - 77.7 dB at 3 sigma of mismatch, tt (model)
@@ -538,15 +546,25 @@ notes with their figures.
   channel while it carries the freewheeling load current in reverse, against
   the kit's 5.5 V (``dead_time`` bench at the crossings). Keep vdd at or below
   5.4 V where that margin matters.
-* The outer loop has 49.7 deg of phase margin at ff_cold (``make
-  loop-gain``). No row of the specification binds it. The switching-averaged
-  output overshoots a 100 mV input step by 14 to 16 % at every corner
-  (``step`` bench).
-* THD+N misses the stretch goal of 0.01 % at every corner (0.0138 to
-  0.0227 %, model), because the modulator keeps its phase error.
-* PSRR is a model figure that takes the first integrator's supply conversion
-  at 3 sigma. The whole amplifier's own figure (``make psrr``, 78.5 dB at 3
-  sigma over ten samples) is a lower bound set by the measure's floor.
+* After an overload the integrators wind up to their rails and hold the
+  output at a rail for up to 25 us once the input is back in range. The
+  output recovers within 70 us at every corner, but the recovery leaves up to
+  25 mV below 500 Hz after a clipping tone and 80 to 97 mV after a full-range
+  DC input (``overload`` and ``overload_dc`` benches), against the 20 mV that
+  the design holds itself to. The integrator clamps are not built yet.
+* THD+N misses the stretch goal of 0.01 % at every corner (0.0151 to
+  0.0249 %, model), because the second integrator's ripple intermodulates
+  with the 400 kHz carrier (``make modulator-study``).
+* PSRR is a model figure set entirely by the first integrator's supply
+  conversion at 3 sigma, which the model takes from the ``ota1_psrr`` bench;
+  the switching loop alone adds nothing measurable (psrr_loop_db reads its
+  200 dB floor). The whole amplifier's own figure (``make psrr``, 78.5 dB at 3
+  sigma over ten samples, before the last loop change) is a lower bound set by
+  the measure's floor.
+* With en_bias low the comparators' outputs are held only by leakage, and
+  the shutdown current has no figure yet. At rest the bridge's NMOS are on,
+  so an output shorted to vdd draws about 3 A, and no over-current protection
+  exists yet.
 * Idle noise is an estimate from .noise of the first integrator with its
   resistors, referred to the output and A-weighted. It leaves out the second
   integrator, the comparators and any switching noise folded into the band.

@@ -787,6 +787,18 @@ transistor check at ff_cold (the ``loop_gain`` bench at 100, 130, 160 and
 160 kHz and -3.47 dB and -121.4 deg at 240 kHz, a crossover near 173 kHz and
 58.7 deg, against the model's 58.4 deg.
 
+``make loop-gain`` on the built circuit gives 118.5, 80.5 and 171.9 kHz with
+64.4, 64.4 and 58.7 deg at tt, ss_hot and ff_cold at idle, and 59.4, 61.8 and
+58.6 deg with 0.5 V DC at the input, where the crossover falls to 82.9, 62.5
+and 106.9 kHz. The loop gain at 15 kHz is 26.2, 20.8 and 33.0 dB (31.3, 24.1
+and 38.0 dB before). ``make model`` gives 62.2, 63.8, 63.1 and 58.4 deg at tt,
+ss_hot, ss_cold and ff_cold. The price is THD: ``make thd`` (2 ns step, one
+period) gives 0.0203 % at tt and 0.0267 % at ss_hot, against 0.018 and
+0.024 % before, and the model 0.0192 to 0.0249 %. Half the limit at ss_hot
+(0.025 %) is no longer met on transistors; 0.0267 % is the best that keeps
+55 deg at ff_cold among the three attempts. The 1 ns halving run of the
+period was not repeated on this circuit.
+
 Loop bench at trtol 1 took 25 minutes a corner
 ----------------------------------------------
 With Gear integration and the trtol of 1 that ngspice sets for the
@@ -835,3 +847,48 @@ the ``ota1_psrr`` bench alone. That bench now has its own row, every one of
 its 30 fixed-seed samples at tt at least 65 dB (79.8 dB at least,
 ``signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30``),
 and the fault is aimed at it.
+
+Overload bench over the CPU budget
+----------------------------------
+A 1 kHz tone at three times the 0.25 W level for 1 ms, then the 0.25 W tone,
+would take over 20 minutes a corner, because each microsecond of the
+switching amplifier costs about 1.9 s at tt and the maximum step does not set
+it (20 and 100 ns gave the same Newton iterations at tt). With a 1 kHz
+overload the wind-up also ends about 100 us before the drop at the next zero
+crossing, so the recovery would read near zero. The ``overload`` bench
+therefore drives one period of 5 kHz at 1.5 V peak differential, which clips
+for about 45 us in each half and drives both integrators to their rails in
+both polarities, and then the 0.25 W tone at 1 kHz from the zero crossing
+that ends it. The ``overload_dc`` bench holds inp at vcm + vdd/2 and inn at
+vcm - vdd/2 for 50 us and then releases them, in one polarity only. Both run
+at a 20 ns step, because at 100 ns the per-period output scattered by 20 to
+40 mV and the tone's recovery read 53.0 against 33.95 us at tt.
+
+Integrators wind up in overload
+-------------------------------
+Every corner recovers within 70 us of the drop or release (``overload``:
+33.95, 56.4, 47.6 and 26.1 us at tt, ss_hot, ss_cold and ff_cold;
+``overload_dc``: 47.7, 68.65, 61.75 and 45.25 us), and no low-frequency
+limit cycle appears. Both integrators still wind up to their rails and hold
+the output on a rail for up to 11 us after the tone's drop and 13.5 to 25 us
+after the DC release, and the output then swings 1.0 to 2.2 V the other way.
+Through a 500 Hz filter that recovery leaves 24.9 mV at ss_hot after the tone
+and 80 to 97 mV at every corner after the DC release, against 20 mV. These
+rows stand in ``signoff/pending`` until the integrator clamps are built.
+(Scratch runs of both benches, ``signoff sim signoff/clusterd.toml BENCH
+--corner CORNER``, on today's circuit.)
+
+Bridge edge table longer than it needs
+--------------------------------------
+The ``bridge_edges`` bench took 132 s of the model's 302 s of block benches
+at tt for 13 load currents. With seven (every other point, both ends and
+zero kept) the model's THD+N at ss_hot moved from 0.02267 to 0.02266 % and
+its loop gain at 160 kHz by under 0.01 dB (scratch runs with the recorded
+parameters), so the bench now runs seven.
+
+800 kHz study case moved with the step
+--------------------------------------
+In the first ``make modulator-study`` on today's circuit, the ideal loop at
+800 kHz read 0.0075 % at tt with a 1 ns step and 0.0067 % at 0.5 ns, more
+than the 10 % that the study allows, and the study failed. That case now
+runs at 0.5 ns with its check at 0.25 ns.

@@ -75,8 +75,9 @@ the same corner.
 
 All four planted faults are caught: a sixteenth of ota2's Miller capacitance
 (int2 phase margin), a missing via in the drawn core's carrier jog (LVS), one
-input-resistor string of the first integrator a unit short (the model's
-PSRR), and a disable that drops en_switch on the same edge as unmute (the
+input-resistor string of the first integrator a unit short (the `ota1_psrr`
+bench's own row, ota1_supply_rejection, whose conversion the model's PSRR
+takes), and a disable that drops en_switch on the same edge as unmute (the
 sequencer's testbench).
 
 The drawn core passes Magic's and KLayout's DRC with no error and matches its
@@ -84,9 +85,17 @@ schematic in LVS; it measures 270.6 by 287.1 um (77,807 um2).
 
 ![Drawn modulator core](doc/modulator_layout.png)
 
-The layout plot is made by `make layout-png`. Everything that is not met
-stands in `signoff/pending` with its reason: the stretch THD+N of 0.01 %,
-and the bridge's gate-to-channel voltage at 5.5 V.
+The layout plot is made by `make layout-png`. Everything that is not met or
+not built stands in `signoff/pending` with its reason: the stretch THD+N of
+0.01 %, the low-frequency output after overload and after a full-range DC
+input (the integrator clamps are not built), the bridge's gate-to-channel
+voltage at 5.5 V, the shutdown state and the short-circuit protection.
+
+The model's PSRR is set by the first integrator's supply conversion, which
+the model takes from the `ota1_psrr` bench at 3 sigma over 30 fixed-seed
+samples. The switching loop alone adds nothing measurable: without that
+conversion the model's idle output holds no 1 kHz at all, and psrr_loop_db
+prints its floor of 200 dB.
 
 ### Recorded runs
 
@@ -98,72 +107,95 @@ failures too.
 | `make crossings` | each block's shortest bench at eight crossings of the ranges (`crossings/crossings.toml`) | `results/crossings/` |
 | `make power-up` | dvdd 50 us late, vdd late with every enable high, and a vdd dip to 3 V, at four corners | `results/power_up/` |
 | `make psrr` | the whole amplifier at tt with 200 mVpp of 1 kHz ripple, ten mismatch samples | `results/psrr_tt.txt` |
-| `make thd` | the 1 kHz tone at tt and ss_hot with a 2 ns maximum step | `results/thd.txt` |
+| `make thd` | one period of the 1 kHz tone at tt and ss_hot with a 2 ns maximum step | `results/thd.txt` |
+| `make thd-halving` | the same period at ss_hot with a 1 ns step | `results/thd_fine.txt` |
 | `make model` | the loop model at four corners, with the parameters that it measured | `results/model.txt` |
 | `make agreement` | the model against the transistors for a 100 mV step at four corners | `results/agreement.txt` |
 | `make thd-agreement` | the model's THD+N against that of `make thd` at tt and its worst corner | `results/thd_agreement.txt` |
+| `make modulator-study` | the model with ideal, half-pulse, doubled-C1 and 800 kHz modulators at ss_hot and tt | `results/modulator_study.txt` |
 | `make enable-mute` | enable, mute, release and disable in mid-tone at tt, with the sequencer and with hard switching | `results/enable_mute.txt` |
 | `make curves` | the datasheet's curves at tt (model THD+N and spectrum, efficiency, PSRR against frequency) | `results/curves.txt` and `doc/*.png` |
 | `make sequencer`, `make flow` | the sequencer's testbench and reset test, and the stock OpenROAD flow | printed |
-| `make loop-gain` | the switching loop's gain by injection at tt, ss_hot and ff_cold | `results/loop_gain.txt` |
+| `make loop-gain` | the switching loop's gain by injection at tt, ss_hot and ff_cold, at idle and with 0.5 V DC | `results/loop_gain.txt` |
 | `make block-NAME` | one block bench at four corners | `results/blocks/` |
+
+The records of `make model`, `make agreement`, `make thd`,
+`make thd-agreement`, `make modulator-study`, `make curves` and
+`make loop-gain` come from today's circuit. The records of `make crossings`,
+`make power-up`, `make psrr` and `make enable-mute` were made before the
+second integrator's R2 went from three to four units and C2 from 12 to 13
+units, and were not rerun; `make thd-halving` was not rerun either, so no
+record of it is kept.
 
 Figures of the recorded runs:
 
-- Crossings: every row that a crossing bench carries is met at all eight
-  crossings (gain 3.957 to 4.023 in the loop bench at a 20 ns step). The
-  dead_time bench runs at its 100 ps step at every crossing: dead time 0.61
-  to 1.30 ns with no overlap, and at most 5.63 V from gate to channel (see
-  signoff/pending). The loop, stability, ota1_ac, ota2_ac, enable_guard,
-  bridge_ron and dead_time records were rerun after the output snubber and
-  the smaller C2;
-  the other crossing records are from the circuit before them, whose blocks
-  those two changes do not touch.
-- Power-up (extracted core): with dvdd 50 us late, or vdd late with every
-  enable high, both outputs stay within 5 uV of vss once vdd passes 2 V, and
-  within 0.5 mV while vdd falls from 200 ns after supply_ready drops. Below
-  2 V no device can turn on and both outputs float together to at most
-  0.14 V, held down by the output snubbers (0.67 V before them).
-  supply_ready rises at 3.51 V at tt (2.78 V at ss_hot, 4.12 V at
+- Loop gain (`make loop-gain`, injection between each bridge output and its
+  feedback tap, at 1 to 240 kHz clear of 200 kHz):
+
+  | Corner | Crossover, idle (kHz) | Margin, idle (deg) | Crossover, 0.5 V DC (kHz) | Margin, 0.5 V DC (deg) | Gain at 15 kHz, idle (dB) |
+  |---|---|---|---|---|---|
+  | tt | 118.5 | 64.4 | 82.9 | 59.4 | 26.2 |
+  | ss_hot | 80.5 | 64.4 | 62.5 | 61.8 | 20.8 |
+  | ff_cold | 171.9 | 58.7 | 106.9 | 58.6 | 33.0 |
+
+  The loop model measures its own loop by the same injection at idle
+  (`make model`): 112.7 kHz and 62.2 deg at tt, 77.8 kHz and 63.8 deg at
+  ss_hot, 87.3 kHz and 63.1 deg at ss_cold, and 163.2 kHz and 58.4 deg at
+  ff_cold. Both tables, point by point, are in `results/loop_gain.txt` and
+  `results/model.txt`.
+- THD at 1 kHz and 0.25 W on transistors (`make thd`, speaker current, 2 ns
+  step, one period after 0.1 ms, no ripple): THD+N 0.0203 % at tt and
+  0.0267 % at ss_hot, odd harmonics -77 to -98 dBc from H3 to H19. Before the
+  outer-loop change it was 0.018 and 0.024 %; the design notes record the
+  trade.
+- Loop model (`make model`): THD+N at 1 kHz and 0.25 W with 200 mVpp of
+  217 Hz ripple is 0.0192 % at tt, 0.0249 % at ss_hot, 0.0229 % at ss_cold
+  and 0.0151 % at ff_cold; PSRR at 1 kHz is 77.7, 75.0, 70.9 and 71.8 dB;
+  the idle noise estimate is 22.5, 28.2, 20.6 and 18.4 uV A-weighted. Its
+  THD+N reads 5.2 % under the transistors' at tt and 6.9 % under at ss_hot,
+  its worst corner (`make thd-agreement`).
+- Agreement (`make agreement`): the model's switching-averaged step differs
+  from the transistors' by 0.57, 0.59, 0.69 and 0.62 % RMS of the step at tt,
+  ss_hot, ss_cold and ff_cold.
+- Modulator study (`make modulator-study`): at ss_hot, two comparators with
+  ideal delays, edges and on-resistance give 0.0207 % and a pulse-centre shift
+  of 23.5 ns, a half-pulse modulator with no shift 0.0215 %, the ideal loop
+  with C1 doubled 0.0220 % with half the shift, and the ideal loop at 800 kHz
+  0.0086 %. The residual THD+N is the second integrator's ripple
+  intermodulating with the carrier, not the pulse-centre shift, so a lower
+  ripple at the comparators, or a higher switching frequency, is what the
+  stretch row needs.
+- Crossings (circuit before the outer-loop change): every row that a crossing
+  bench carries is met at all eight crossings (gain 3.957 to 4.023 in the loop
+  bench at a 20 ns step). The dead_time bench runs at its 100 ps step at every
+  crossing: dead time 0.61 to 1.30 ns with no overlap, and at most 5.63 V from
+  gate to channel (see signoff/pending).
+- Power-up (extracted core, circuit before the outer-loop change): with dvdd
+  50 us late, or vdd late with every enable high, both outputs stay within
+  5 uV of vss once vdd passes 2 V, and within 0.505 mV while vdd falls from
+  200 ns after supply_ready drops. Below 2 V no device can turn on and both
+  outputs float together to at most 0.14 V, held down by the output
+  snubbers. supply_ready rises at 3.51 V at tt (2.78 V at ss_hot, 4.12 V at
   ss_cold, 3.90 V at ff_cold) and falls at 2.86 V at tt (1.38 V at ss_hot,
   3.57 V at ss_cold, 3.37 V at ff_cold). In the dip to 3 V it falls at tt,
   ss_cold and ff_cold, and the bridge is held at vss until it rises again; at
   ss_hot it stays high and the amplifier keeps switching through the dip.
-- PSRR (`make psrr`, tt, 200 mVpp at 1 kHz, three periods under a Hann
-  taper): 83.2 to 101.6 dB over ten samples, 78.5 dB at 3 sigma. Every
-  sample is within 6 dB of its own measurement floor (86 to 93 dB) or below
-  it, so these are lower bounds. The small-signal
-  `ota1_psrr` bench predicts 77.7 dB at 3 sigma over 30 samples
-  (`signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30`).
-- THD at 1 kHz and 0.25 W on transistors (`make thd`, speaker current, 2 ns
-  step, two periods, no ripple): THD+N 0.018 % at tt and 0.024 % at ss_hot,
-  odd harmonics -78 to -104 dBc from H3 to H19; 0.0235 % at ss_hot with a
-  1 ns step over one period. This meets the goal of half the specification's
-  limit at ss_hot; the design notes record the three attempts, and the last
-  one's cost in outer-loop phase margin.
-- Loop gain (`make loop-gain`, injection between each bridge output and its
-  feedback tap): crossover 171 kHz with 57.3 deg of phase margin at tt,
-  116 kHz and 68.1 deg at ss_hot, 241 kHz and 49.7 deg at ff_cold; 31.3,
-  24.1 and 38.0 dB of loop gain at 15 kHz.
-- Loop model (`make model`): THD+N at 1 kHz and 0.25 W with 200 mVpp of
-  217 Hz ripple is 0.0176 % at tt, 0.0227 % at ss_hot, 0.0209 % at ss_cold
-  and 0.0138 % at ff_cold; PSRR at 1 kHz is 77.7, 75.0, 75.3 and 76.7 dB;
-  the idle noise estimate is 22.5, 28.2, 20.6 and 18.4 uV A-weighted. Its
-  THD+N reads 4.8 % under the transistors' at tt and 6.3 % under at ss_hot,
-  its worst corner (`make thd-agreement`). With every bridge edge held at its
-  zero-current delay it gives the same THD+N within 0.3 %, so what remains is
-  the modulator's phase error, not the dead time (design notes).
-- Enable and mute (`make enable-mute`, tt, 1 kHz at 0.5 V peak, requests at
-  tone peaks): the largest change of the 20 kHz-filtered output over one clock
-  period is 36.2 mV at enable, 32.5 mV at mute, 36.2 mV at release and 33.1 mV
-  at disable with the sequencer, against 155.9, 315.5, 316.1 and 288.4 mV when
-  the controls switch at the requests. The tone alone changes by 31.4 mV per
-  period at its zero crossings, which is the floor of this figure.
+- PSRR (`make psrr`, circuit before the outer-loop change, tt, 200 mVpp at
+  1 kHz, three periods under a Hann taper): 83.2 to 101.6 dB over ten
+  samples, 78.5 dB at 3 sigma, each sample within 6 dB of its own
+  measurement floor or below it, so these are lower bounds.
+- Enable and mute (`make enable-mute`, circuit before the outer-loop change,
+  tt, 1 kHz at 0.5 V peak, requests at tone peaks): the largest change of the
+  20 kHz-filtered output over one clock period is 36.2 mV at enable, 32.5 mV
+  at mute, 36.2 mV at release and 33.1 mV at disable with the sequencer,
+  against 155.9, 315.5, 316.1 and 288.4 mV when the controls switch at the
+  requests. The tone alone changes by 31.4 mV per period at its zero
+  crossings, which is the floor of this figure.
 
 ![Carrier, second integrator and bridge outputs at tt](doc/waves_tt.png)
 
 The plot shows two switching periods at tt with a 0.25 V DC input (bench
-`waves`, made by `make plot`).
+`waves`, made by `make plot` on today's circuit).
 
 ## Quick start
 
@@ -262,14 +294,14 @@ and 35 us from the start of the supply ramp.
 | `spice/` | hand-written SPICE above them: integrators, modulator, clusterd_loop, clusterd_amp and clusterd |
 | `rtl/` | the soft-start sequencer in SystemVerilog |
 | `flow/` | the sequencer's design files for the stock OpenROAD flow |
-| `model/` | the loop model, its block-bench runner, its THD+N, PSRR and step measures, and the noise weighting |
+| `model/` | the loop model, its block-bench runner, its THD+N, PSRR, step and outer-loop margin measures, the noise weighting and the modulator study |
 | `layout/` | the Magic script that draws the modulator core |
 | `crossings/` | the configuration of the crossing corners, which CI does not run |
 | `benches/` | ngspice decks of the whole amplifier, the stability bench and the block benches (`benches/blocks/`) |
 | `signoff/` | the sign-off configurations of the amplifier and the drawn core, the locked limits and the open items |
 | `results/` | recorded runs (block benches, crossings, power-up, PSRR, THD, loop gain, model, agreement, enable and mute, curves) |
 | `doc/` | datasheet, design review, design notes and plots |
-| `scripts/` | the THD, click, PSRR-summary, loop-gain and THD-comparison scripts, the sequencer's simulation and flow scripts, and the plot scripts |
+| `scripts/` | the THD, click, overload, PSRR-summary, loop-gain and THD-comparison scripts, the sequencer's simulation and flow scripts, and the plot scripts |
 | `tests/` | tests of the bench measures, scripts and model measures, their circuits in `tests/cases/`, the sequencer's testbench and reset test in `tests/sequencer/`, and the planted faults in `tests/faults/` |
 
 The model needs numpy, scipy and numba, and the plots matplotlib (`pip install -r requirements.txt`); the layout plot runs with `$PYTHON_EXE`, which has the klayout module.
