@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from waveform import load_wave
+
 CORNER_HZ = 20e3
 GRID_S = 5e-9
 CLOCK_S = 2.5e-6
@@ -15,21 +17,8 @@ TRANSITIONS = {1: "enable", 2: "mute", 3: "release", 4: "disable"}
 
 def read_wave(path):
     """Return time, output, tone and window label from a wrdata file."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: unreadable waveform ({error})") from error
-    if data.shape[0] < 1000 or data.shape[1] != 6:
-        raise ValueError(f"{path}: expected six columns and at least 1000 rows, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: waveform holds values that are not numbers")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise ValueError(f"{path}: time runs backwards")
-
-    # drop the repeated time points that ngspice can write at a breakpoint
-    keep = np.append(np.diff(time) > 0, True)
-    return time[keep], data[keep, 1], data[keep, 3], data[keep, 5]
+    data = load_wave(path)
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
 def lowpass(time, signal):

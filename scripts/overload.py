@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
+from waveform import load_wave
+
 GRID_S = 50e-9
 AVERAGE_S = 10e-6
 LOW_HZ = 500.0
@@ -23,27 +25,14 @@ WAVES = {"tone": "overload_wave.txt", "dc": "overload_dc_wave.txt"}
 
 def read_wave(path):
     """Return time, output, reference and window label from a wrdata file."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: unreadable waveform ({error})") from error
-    if data.shape[0] < 1000 or data.shape[1] != 6:
-        raise ValueError(f"{path}: expected six columns and at least 1000 rows, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: waveform holds values that are not numbers")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise ValueError(f"{path}: time runs backwards")
+    data = load_wave(path)
 
     # Labels step from one to the next within 1 ns, and a sample inside a step
     # takes the nearer of the two, which moves a window edge by less than 1 ns.
     labels = np.rint(data[:, 5]).astype(int)
     if labels.min() < BEFORE or labels.max() > AFTER or np.any(np.diff(labels) < 0):
         raise ValueError(f"{path}: window labels do not rise from {BEFORE} to {AFTER}")
-
-    # drop the repeated time points that ngspice can write at a breakpoint
-    keep = np.append(np.diff(time) > 0, True)
-    return time[keep], data[keep, 1], data[keep, 3], labels[keep]
+    return data[:, 0], data[:, 1], data[:, 3], labels
 
 
 def integral(time, values, until):
