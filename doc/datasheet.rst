@@ -134,7 +134,7 @@ Electrical characteristics
 Each figure names the bench that made it, at the corner of its column. The
 ``model`` rows come from the loop model, which takes its parameters from
 block benches at the same corner. Figures without a make target come from
-the CI run of ``bash .ci/run`` at commit 5ec5119, and ``signoff sim signoff/clusterd.toml BENCH --corner CORNER``
+the CI run of ``bash .ci/run`` at commit 44567fd, and ``signoff sim signoff/clusterd.toml BENCH --corner CORNER``
 repeats any of them.
 
 .. list-table::
@@ -150,17 +150,17 @@ repeats any of them.
      - Bench and netlist
    * - Output power at 1 kHz, 0.5 V peak input (mW)
      - at least 240
-     - 248.3
+     - 248.4
      -
      -
      -
      - ``tone``, clusterd from power-up, extracted core
    * - Closed-loop gain (V/V)
      - 3.92 to 4.08
-     - 3.999
-     - 3.998
-     - 3.999
-     - 4.001
+     - 4.000
+     - 3.982
+     - 3.990
+     - 4.011
      - ``loop``, clusterd from power-up, extracted core
    * - Switching frequency (kHz)
      - 396 to 404
@@ -185,39 +185,39 @@ repeats any of them.
      - ``idle``, extracted core
    * - Output offset, 3 sigma of 30 samples (mV)
      - at most 25
-     - 17.4
+     - 18.7
      -
      -
      -
      - ``offset``, extracted core
    * - THD+N, 1 kHz, 0.25 W, 200 mVpp ripple at 217 Hz (%)
      - at most 0.05
-     - 0.0176
-     - 0.0227
-     - 0.0209
-     - 0.0138
+     - 0.0192
+     - 0.0249
+     - 0.0229
+     - 0.0151
      - ``model``
    * - THD+N, 1 kHz, 0.25 W, no ripple (%)
      -
-     - 0.0185
-     - 0.0242
+     - 0.0203
+     - 0.0267
      -
      -
-     - ``make thd``, 2 ns step, extracted core
+     - ``make thd``, 2 ns step, one period, extracted core
    * - PSRR, 1 kHz, 200 mVpp, 3 sigma (dB)
      - at least 65
      - 77.7
      - 75.0
-     - 75.3
-     - 76.7
-     - ``model``
+     - 70.9
+     - 71.8
+     - ``model``, set by the ``ota1_psrr`` conversion
    * - PSRR, 1 kHz, 200 mVpp, 3 sigma of 10 samples (dB)
      -
      - 78.5
      -
      -
      -
-     - ``make psrr``, extracted core, lower bound
+     - ``make psrr``, extracted core, lower bound, before the last loop change
    * - Idle output noise, A-weighted (uV)
      - at most 40 (stretch)
      - 22.5
@@ -227,24 +227,24 @@ repeats any of them.
      - ``model``, estimate from .noise
    * - Model against transistors, 100 mV step (% RMS)
      - at most 3
-     - 0.49
-     - 0.76
-     - 0.61
-     - 0.92
+     - 0.57
+     - 0.59
+     - 0.69
+     - 0.62
      - ``agreement``, extracted core
    * - int1 OTA phase margin (deg)
      - at least 55
-     - 83.3
-     - 83.1
-     - 97.1
+     - 83.2
+     - 83.0
+     - 97.0
      - 83.2
      - ``stability``, schematic
    * - int2 OTA phase margin (deg)
      - at least 55
-     - 91.5
-     - 91.5
-     - 98.6
-     - 91.3
+     - 89.6
+     - 89.6
+     - 97.2
+     - 89.4
      - ``stability``, schematic
    * - int1 CMFB phase margin (deg)
      - at least 55
@@ -255,10 +255,10 @@ repeats any of them.
      - ``stability``, schematic
    * - int2 CMFB phase margin (deg)
      - at least 55
-     - 74.0
+     - 74.1
      - 76.0
-     - 77.0
-     - 71.9
+     - 77.1
+     - 72.0
      - ``stability``, schematic
    * - vcm buffer phase margin (deg)
      - at least 55
@@ -272,7 +272,7 @@ repeats any of them.
      - 65.8
      - 67.8
      - 63.0
-     - 64.4
+     - 64.5
      - ``carrier_loop``, extracted core
    * - Carrier start from en_bias (us)
      - at most 20
@@ -283,18 +283,53 @@ repeats any of them.
      - ``startup``, extracted core
    * - Outer loop crossover (kHz)
      -
-     - 171
-     - 116
+     - 118.5
+     - 80.5
      -
-     - 241
-     - ``make loop-gain``, extracted core
+     - 171.9
+     - ``make loop-gain``, idle, extracted core
    * - Outer loop phase margin (deg)
+     - at least 55
+     - 64.4
+     - 64.4
      -
-     - 57.3
-     - 68.1
-     -
-     - 49.7
-     - ``make loop-gain``, extracted core
+     - 58.7
+     - ``make loop-gain``, idle, extracted core
+   * - Outer loop phase margin, model (deg)
+     - at least 55
+     - 62.2
+     - 63.8
+     - 63.1
+     - 58.4
+     - ``model``
+   * - Recovery after a clipping tone (us)
+     - at most 1000
+     - 34.0
+     - 56.4
+     - 47.6
+     - 26.1
+     - ``overload``, extracted core
+   * - Output below 500 Hz after it (mV)
+     - at most 20
+     - 0.49
+     - 24.9
+     - 15.5
+     - 7.5
+     - ``overload``, extracted core, missed at ss_hot
+   * - Recovery after a full-range DC input (us)
+     - at most 1000
+     - 47.7
+     - 68.7
+     - 61.8
+     - 45.3
+     - ``overload_dc``, extracted core
+   * - Output below 500 Hz after it (mV)
+     - at most 20
+     - 88.1
+     - 96.9
+     - 92.5
+     - 80.2
+     - ``overload_dc``, extracted core, missed
    * - Output with en_bias low (mV)
      - at most 10
      - 0.0003
@@ -403,7 +438,8 @@ the step that remains grows with the signal frequency.
 
 The sequencer is synthesisable SystemVerilog (``rtl/clusterd_sequencer.sv``)
 in the dvdd domain. After the stock OpenROAD flow on sky130hd it has 146 cells
-(32 flip-flops) in 1610 um2, and no routing violation.
+(32 flip-flops) in 1610.3 um2 of cells within a core of 2432 um2 (the
+``seq_flow`` report of that CI run), and no routing violation.
 
 .. list-table:: Sequencer ports
    :header-rows: 1
@@ -457,7 +493,8 @@ Typical curves
 
 .. figure:: modulator_layout.png
 
-   The drawn modulator core, 270.6 by 287.1 um (``make layout-png``).
+   The drawn modulator core, 270.6 by 287.1 um, 77,807 um2 by signoff's
+   measure (``make layout-png``).
 
 How this design departs from the published one
 ----------------------------------------------

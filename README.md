@@ -33,8 +33,8 @@ one behind it.
 ## Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone
-(commit 5ec5119, 8 cores; the commit after it changes only this README and
-the datasheet's reference to the run), which runs `signoff run` on
+(commit 44567fd, 8 cores; the commits after it change only the documents and
+share one waveform reader between two measures), which runs `signoff run` on
 `signoff/clusterd.toml` and `signoff/modulator.toml` side by side.
 `signoff sim signoff/clusterd.toml BENCH --corner CORNER` repeats any one of
 them. The modulator core (carrier and both comparators) is drawn, and every
@@ -42,36 +42,52 @@ bench that holds it simulates its extracted netlist (capacitance only). The
 other blocks are simulated from their schematics, so the whole-amplifier rows
 are mixed: schematic blocks around the extracted core. The tone and loop
 benches run clusterd, with its sequencer in Icarus, from the supply ramp. The
-stability row is schematic alone, and the model rows come from the loop
-model (`model/`), which runs the block benches that give its parameters at
-the same corner.
+stability and ota1_psrr rows are schematic alone, and the model rows come
+from the loop model (`model/`), which runs the block benches that give its
+parameters at the same corner. In that run the amplifier's configuration
+ended with SIGNOFF OPEN, because the two low-frequency overload rows are
+missed (they stand in `signoff/pending`), and the drawn core's with SIGNOFF
+PASS.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 kHz (mW) | at least 240 | 248.3 | | | | tone, clusterd from power-up | extracted core |
-| Closed-loop gain (V/V) | 3.92 to 4.08 | 3.999 | 3.998 | 3.999 | 4.001 | loop, clusterd from power-up | extracted core |
+| Output power at 1 kHz (mW) | at least 240 | 248.4 | | | | tone, clusterd from power-up | extracted core |
+| Closed-loop gain (V/V) | 3.92 to 4.08 | 4.000 | 3.982 | 3.990 | 4.011 | loop, clusterd from power-up | extracted core |
 | Switching frequency (kHz) | 396 to 404 | 400.0 | 400.0 | 400.0 | 400.0 | loop, clusterd from power-up | extracted core |
 | Efficiency at 2 V DC (%) | at least 80 | 90.3 | 87.2 | 91.3 | 92.2 | efficiency | extracted core |
 | Idle supply current (mA) | at most 3.5 | 1.34 | | | | idle | extracted core |
-| Output offset, 3 sigma of 30 samples (mV) | at most 25 | 17.4 | | | | offset | extracted core |
-| THD+N, 1 kHz, 0.25 W, 200 mVpp ripple (%) | at most 0.05 | 0.0176 | 0.0227 | 0.0209 | 0.0138 | model | model |
-| PSRR at 1 kHz, 200 mVpp, 3 sigma (dB) | at least 65 | 77.7 | 75.0 | 75.3 | 76.7 | model | model |
-| Model against transistors, 100 mV step (% RMS) | at most 3 | 0.49 | 0.76 | 0.61 | 0.92 | agreement | model and extracted core |
-| THD+N, stretch (%) | at most 0.01 | 0.0176 | 0.0227 | 0.0209 | 0.0138 | model | model, missed |
+| Output offset, 3 sigma of 30 samples (mV) | at most 25 | 18.7 | | | | offset | extracted core |
+| THD+N, 1 kHz, 0.25 W, 200 mVpp ripple (%) | at most 0.05 | 0.0192 | 0.0249 | 0.0229 | 0.0151 | model | model |
+| PSRR at 1 kHz, 200 mVpp, 3 sigma (dB) | at least 65 | 77.7 | 75.0 | 70.9 | 71.8 | model (the ota1_psrr conversion) | model |
+| ota1 supply rejection, each of 30 samples (dB, own row) | at least 65 | 79.8 | | | | ota1_psrr | schematic |
+| Model against transistors, 100 mV step (% RMS) | at most 3 | 0.57 | 0.59 | 0.69 | 0.62 | agreement | model and extracted core |
+| Outer-loop phase margin (deg, own row) | at least 55 | 62.2 | 63.8 | 63.1 | 58.4 | model | model |
+| THD+N, stretch (%) | at most 0.01 | 0.0192 | 0.0249 | 0.0229 | 0.0151 | model | model, missed |
 | Idle noise, A-weighted, stretch (uV) | at most 40 | 22.5 | 28.2 | 20.6 | 18.4 | model | estimate from .noise |
-| int1 phase margin (deg) | at least 55 | 83.3 | 83.1 | 97.1 | 83.2 | stability | schematic |
-| int2 phase margin (deg) | at least 55 | 91.5 | 91.5 | 98.6 | 91.3 | stability | schematic |
+| int1 phase margin (deg) | at least 55 | 83.2 | 83.0 | 97.0 | 83.2 | stability | schematic |
+| int2 phase margin (deg) | at least 55 | 89.6 | 89.6 | 97.2 | 89.4 | stability | schematic |
 | int1 CMFB phase margin (deg) | at least 55 | 78.2 | 79.6 | 80.7 | 76.8 | stability | schematic |
-| int2 CMFB phase margin (deg) | at least 55 | 74.0 | 76.0 | 77.0 | 71.9 | stability | schematic |
+| int2 CMFB phase margin (deg) | at least 55 | 74.1 | 76.0 | 77.1 | 72.0 | stability | schematic |
 | vcm buffer phase margin (deg) | at least 55 | 84.0 | 85.3 | 84.6 | 82.7 | stability | schematic |
-| Carrier centring phase margin (deg) | at least 55 | 65.8 | 67.8 | 63.0 | 64.4 | carrier_loop | extracted core |
+| Carrier centring phase margin (deg) | at least 55 | 65.8 | 67.8 | 63.0 | 64.5 | carrier_loop | extracted core |
 | Carrier start from en_bias (us) | at most 20 | 13.5 | 18.5 | 13.5 | 11.0 | startup | extracted core |
 | Output with en_bias low (mV, own row) | at most 10 | 0.0003 | 0.0004 | 0.0003 | 0.0004 | enable_guard | extracted core |
-| Core switching frequency (kHz), outa / outb | 396 to 404 | 400.1 / 400.0 | 400.0 / 399.7 | 400.2 / 400.0 | 400.0 / 400.0 | core (modulator) | extracted core |
+| Recovery after a clipping tone (us, own row) | at most 1000 | 34.0 | 56.4 | 47.6 | 26.1 | overload | extracted core |
+| Output below 500 Hz after it (mV, own row) | at most 20 | 0.49 | 24.9 | 15.5 | 7.5 | overload | extracted core, missed |
+| Recovery after a full-range DC input (us, own row) | at most 1000 | 47.7 | 68.7 | 61.8 | 45.3 | overload_dc | extracted core |
+| Output below 500 Hz after it (mV, own row) | at most 20 | 88.1 | 96.9 | 92.5 | 80.2 | overload_dc | extracted core, missed |
 | Sequencer testbench failures | 0 | 0 | | | | seq_bench | RTL in Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | seq_reset | RTL in Icarus |
 | Sequencer routing violations | 0 | 0 | | | | seq_flow | sky130hd, stock flow |
 | Sequencer worst slack, slow / fast corner (ns) | at least 0 | 0.151 / 0.086 | | | | seq_flow | sky130hd, 5 % derate |
+
+The overload bench drives one period of a 5 kHz tone at three times the
+0.25 W input level (1.5 V peak differential) and then the 0.25 W tone at
+1 kHz from the zero crossing that ends it; the design notes give the reason
+for the 5 kHz period in place of 1 ms at 1 kHz. Recovery is the time after
+the drop until the 10 us average of the speaker voltage stays within 1 % of
+the ideal output's envelope (20 mV of idle for the DC input). Both
+integrators wind up, and the clamps that would stop it are not built yet.
 
 All four planted faults are caught: a sixteenth of ota2's Miller capacitance
 (int2 phase margin), a missing via in the drawn core's carrier jog (LVS), one
@@ -81,7 +97,8 @@ takes), and a disable that drops en_switch on the same edge as unmute (the
 sequencer's testbench).
 
 The drawn core passes Magic's and KLayout's DRC with no error and matches its
-schematic in LVS; it measures 270.6 by 287.1 um (77,807 um2).
+schematic in LVS; it measures 270.6 by 287.1 um, and signoff gives its area
+as 77,807 um2 (modulator.area_um2).
 
 ![Drawn modulator core](doc/modulator_layout.png)
 
@@ -213,30 +230,53 @@ Pass the tests, as CI does:
 bash .ci/run
 ```
 
-`make amp` runs the loop, efficiency and idle benches at tt in about
-three to seven minutes each. `.ci/run` installs the Python packages of
-`requirements.txt` (numpy, scipy and numba for the model), netlists every leaf
-cell, compiles the sequencer for co-simulation, draws the modulator core
-(`make layout`), runs the tests in `tests/` (the known-answer tests of the
-bench measures, of the model's THD+N, PSRR and step measures, of the noise
-weighting and of the click measure), prints the open items and runs
-`signoff run` on each configuration in `signoff/` side by side.
-On this machine (8 cores) it took 36 min 52 s at commit 5ec5119, with `HOME`
-an empty folder; the longest parts are the agreement's transistor steps, the
-offset samples, the tone and the planted fault that reruns the model at four
-corners.
+`make amp` builds the netlists and draws the modulator core if they are
+missing, then runs the loop, efficiency and idle benches at tt side by side,
+each on its own core. Each of them took 3.5 minutes or less at tt on this
+machine when it ran alone (`signoff sim signoff/clusterd.toml BENCH --corner
+tt`); `make amp` as a whole was not timed on a fresh clone.
+
+`.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy and
+numba for the model), netlists every leaf cell, compiles the sequencer for
+co-simulation, draws the modulator core (`make layout`), runs the tests in
+`tests/` (the known-answer tests of the bench measures, of the loop-gain and
+overload measures, of the model's THD+N, PSRR, step, injection and study
+measures, of the noise weighting and of the click measure), prints the open
+items and runs `signoff run` on each configuration in `signoff/` side by side,
+the amplifier's on every core (`nproc`).
+
+On this machine (8 cores) it took 42 min 35 s at commit 44567fd, with `HOME`
+an empty folder, and 300 CPU-minutes. That is over the 180 CPU-minutes that
+would let it finish within two hours on a 2-core machine. By bench, from the
+run folders' times (wall time of each run, with 9 runs on 8 cores):
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| agreement | 4 | 60.7 | 15.2 |
+| offset | 30 | 57.9 | 1.9 |
+| overload | 4 | 35.8 | 8.9 |
+| loop | 4 | 33.6 | 8.4 |
+| carrier_loop | 4 | 28.5 | 7.1 |
+| model | 4 | 28.5 | 7.1 |
+| tone | 1 | 22.0 | 22.0 |
+| overload_dc | 4 | 19.4 | 4.9 |
+| efficiency | 4 | 11.7 | 2.9 |
+| the rest | 55 | 16.2 | 3.4 |
+
+The tone's one run also passed 20 minutes of wall time under that load.
 
 ## Sign-off
 
 The project needs `signoff`, the team's sign-off command, which judges the
-benches against the locked limits in `signoff/clusterd.limits.toml`. Only a
-last line of SIGNOFF PASS is signed off. A failing row listed in
-`signoff/pending` gives SIGNOFF OPEN, which CI accepts, and a SIGNOFF FAIL or
-ERROR fails CI. At commit 5ec5119 both configurations ended with SIGNOFF PASS.
-The two items still open, the stretch THD+N and the bridge's gate-to-channel
-voltage at 5.5 V, are the project's own rows in `signoff/pending`, because no
-locked row fails on them: the stretch row is printed as missed and gates
-nothing, and the gate stress comes from the crossing runs.
+benches against the locked limits in `signoff/clusterd.limits.toml` and the
+project's own rows in `signoff/clusterd.toml`. Only a last line of SIGNOFF
+PASS is signed off. A failing row listed in `signoff/pending` gives SIGNOFF
+OPEN, which CI accepts, and a SIGNOFF FAIL or ERROR fails CI. At commit
+44567fd every locked row was met, the drawn core's configuration ended with
+SIGNOFF PASS, and the amplifier's with SIGNOFF OPEN on its two own
+low-frequency overload rows. `signoff/pending` also holds the stretch THD+N,
+the bridge's gate-to-channel voltage at 5.5 V, and the shutdown state and
+short-circuit protection that are not built yet.
 
 ## Pins of clusterd
 
