@@ -246,7 +246,9 @@ items and runs `signoff run` on each configuration in `signoff/` side by side,
 the amplifier's on every core (`nproc`).
 
 On this machine (8 cores) it took 42 min 35 s at commit 44567fd, with `HOME`
-an empty folder, and 300 CPU-minutes. That is over the 180 CPU-minutes that
+an empty folder, and 300 CPU-minutes. A second clean-clone run at commit f14b198, after the
+last change to the code, exited 0 in 42 min 0 s with 303 CPU-minutes and the
+same verdicts. That is over the 180 CPU-minutes that
 would let it finish within two hours on a 2-core machine. By bench, from the
 run folders' times (wall time of each run, with 9 runs on 8 cores):
 
