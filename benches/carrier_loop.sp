@@ -22,9 +22,16 @@ xmod clk vcm_ref vcm_ref outa outb vcm_ref ib iba ibb vdd 0 modulator
 couta outa 0 50f
 coutb outb 0 50f
 
-* small sine current into the carrier node
-.param f_inj=10k i_inj=50n
-iinj 0 xmod.car sin(0 {i_inj} {f_inj} 0)
+* five small sine currents into the carrier node, all in one run
+* Each is 50 nA, so that the node's products of two of them stay far below each tone.
+* Against one run per tone the margin moved by 0.3 deg at tt and 0.4 deg at ss_hot, which
+* is what a rerun of one tone alone moves it by (design notes).
+.param i_inj=50n
+iinj0 0 xmod.car sin(0 {i_inj} 1meg 0)
+iinj1 0 xmod.car sin(0 {i_inj} 10k 0)
+iinj2 0 xmod.car sin(0 {i_inj} 20k 0)
+iinj3 0 xmod.car sin(0 {i_inj} 30k 0)
+iinj4 0 xmod.car sin(0 {i_inj} 50k 0)
 
 * start at the top of the first ramp so that the centre loop starts close
 .ic v(xmod.car)={vdd/2+0.5} v(vcm_ref)={vdd/2}
@@ -35,8 +42,9 @@ iinj 0 xmod.car sin(0 {i_inj} {f_inj} 0)
 set num_threads=1
 
 * The node impedance Z = V/I holds the loop: Z = 1 / (s C (1 + T)).
-* C comes from the 1 MHz run, where the loop gain is below 1e-3. Every window is 100 us,
-* a whole number of periods of the carrier and of each injection. The four low
+* C comes from the 1 MHz tone, where the loop gain is below 1e-3. The window is 100 us,
+* a whole number of periods of the carrier and of each injection, so that each
+* product below picks out its own tone. The four low
 * frequencies bracket the crossover, which lies between 21 and 32 kHz at every corner
 * and crossing (make crossings).
 let freqs = vector(5)
@@ -51,18 +59,16 @@ let i0 = 50e-9
 let pi = 3.141592653589793
 let t1 = 60e-6
 let t2 = 160e-6
-let n = 0
 let failed = 0
+echo "carrier_loop: five injections at once, 160 us"
+tran 2n 160u 0 5n
+let run_end = time[length(time) - 1]
+if run_end < t2 - 1e-9
+  let failed = 1
+end
+let n = 0
 while n < 5
   let f = freqs[n]
-  alterparam f_inj = $&f
-  reset
-  echo "carrier_loop: injection at $&f Hz"
-  tran 2n 160u 0 5n
-  let run_end = time[length(time) - 1]
-  if run_end < t2 - 1e-9
-    let failed = 1
-  end
   let ref_s = sin(2 * pi * f * time)
   let ref_c = cos(2 * pi * f * time)
   let vs = v(xmod.car) * ref_s

@@ -11,18 +11,25 @@ vsrcn srcn vcm 0
 
 .control
 set num_threads=1
-save outp outn
-tran 5n 80u 0 20n
+save outp outn xamp.xint1.suma xamp.xint1.sumb xamp.int1p xamp.int1n
+tran 5n 55.5u 0 20n
 
-* differential output averaged over whole periods after the loop has settled
+* differential output over four whole periods, 10 us after unmute
+* At idle both halves switch in phase and a differential pulse comes only now and then, so
+* a plain average over a few periods scatters by about 10 mV. The first integrator
+* counts every pulse, so its capacitor change over the window, times Rfb C1, is taken
+* off to leave the long-term average. Rfb C1 is 8.0 us at tt (networks bench).
 let vdiff = v(outp) - v(outn)
-meas tran vout avg vdiff from=57.5u to=77.5u
-let offset = vout * 1e3
+let vcap = (v(xamp.xint1.sumb) - v(xamp.int1p)) - (v(xamp.xint1.suma) - v(xamp.int1n))
+meas tran vout avg vdiff from=45u to=55u
+meas tran cap_start find vcap at=45u
+meas tran cap_stop find vcap at=55u
+let offset = (vout - (cap_stop - cap_start) * 8.0e-6 / 10e-6) * 1e3
 
-* print only from a run that reached the end of its last window
+* print only from a run that reached the end of its window
 let run_end = time[length(time) - 1]
-if run_end < 77.5e-6 - 1e-9
-  echo "offset: the run stopped at $&run_end s, before its last window ended"
+if run_end < 55.5e-6 - 1e-9
+  echo "offset: the run stopped at $&run_end s, before its window ended"
 else
   echo "offset_mv = $&offset"
 end

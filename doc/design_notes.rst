@@ -892,3 +892,43 @@ In the first ``make modulator-study`` on today's circuit, the ideal loop at
 800 kHz read 0.0075 % at tt with a 1 ns step and 0.0067 % at 0.5 ns, more
 than the 10 % that the study allows, and the study failed. That case now
 runs at 0.5 ns with its check at 0.25 ns.
+
+Offset read the idle pulses, not the offset
+-------------------------------------------
+At idle both bridge halves switch in phase and a differential pulse comes
+only every few periods, so the average of the differential output over a few
+periods counts whole pulses. The ``offset`` bench averaged 20 us from
+57.5 us, and in a scratch run of three mismatch samples at tt the plain
+average over 10 us windows moved from -6.8 to 11.1 mV within one sample,
+whose average over 200 us was 1.53 mV. The first integrator counts every
+pulse, so the change of its capacitor voltage over the window, times
+Rfb C1 (8.0 us), is the part of the average that the pulses add. With that
+taken off, every 10 us window of the same runs read within 0.15 mV of
+1.44, -8.86 and -5.94 mV, against 1.53, -8.74 and -5.91 mV over 200 us. The
+bench now ends at 55.5 us and averages 45 to 55 us with the correction, which
+halves its run time. Over the 30 samples at tt the 3-sigma offset is
+13.4 mV (``signoff sim signoff/clusterd.toml offset --corner tt --samples
+30``), against 18.7 mV from the plain 20 us average, whose own scatter was
+part of the spread.
+
+Carrier loop bench in one run
+-----------------------------
+The ``carrier_loop`` bench ran one 160 us transient for each of its five
+injections, about 4.3 minutes a corner. It now injects all five at once and
+takes each from the same window, because every tone holds a whole number of
+periods in the 100 us window. Against one run per tone the margin read
+66.06 against 65.76 deg at tt and 68.21 against 67.78 deg at ss_hot (scratch
+runs). A rerun of the 1 MHz tone alone, with the same circuit and window,
+moved the node capacitance by 0.4 % and the margin by up to 0.5 deg, so the
+difference is within what the bench repeats to. The bench takes 53 s at tt.
+
+Step bench shortened
+--------------------
+The ``step`` bench behind the model's agreement ran 140 us at a 2 ns step,
+and 60 us of that, before the first period that it measures, cost 139 of its
+314 s at tt. Its step now comes at 55.1 us, 20 us after unmute, with four
+periods before it and 24 after, and the run ends at 115.2 us. The agreement at
+tt read 0.637 % against 0.571 % with the step at 80.1 us (``signoff sim
+signoff/clusterd.toml agreement --corner tt``). The difference comes from the
+transistor periods after the step, whose edge-timing error moves single
+periods by up to 6 mV from run to run.

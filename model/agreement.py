@@ -8,19 +8,18 @@ from model import analysis
 from model.build import describe, loop_from, measure_blocks
 from model.parameters import BenchError, Corner
 
-STEP_TIME = 80.1e-6 + 2.5e-9   # mid-edge of the bench's input step, on a clk rising edge
+EDGE_MIDDLE = 2.5e-9           # the bench's input step is 5 ns long
 STEP_SIZE = 0.1
 SOURCE_RESISTANCE = 200.0      # the bench's 100 ohm a side, in series with Rin
-PERIODS_BEFORE = 8
 
 
-def read_step(path):
+def read_step(path, before):
     """Period start times and switching-averaged outputs that the step bench wrote."""
     try:
         data = np.loadtxt(path, comments="*", ndmin=2)
     except (OSError, ValueError) as problem:
         raise BenchError(f"{path}: {problem}") from None
-    if data.shape[1] != 2 or data.shape[0] <= PERIODS_BEFORE + 8:
+    if data.shape[1] != 2 or data.shape[0] <= before + 8:
         raise BenchError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path} holds values that are not finite")
@@ -30,8 +29,11 @@ def read_step(path):
 def main():
     try:
         corner = Corner()
-        corner.deck("benches/step.sp", figures=("step_out_mv", "step_periods"))
-        start, transistor = read_step(corner.folder / "step" / "step.dat")
+        bench = corner.deck("benches/step.sp",
+                            figures=("step_out_mv", "step_periods", "step_before", "step_time_us"))
+        before = int(bench["step_before"])
+        step_time = bench["step_time_us"] * 1e-6 + EDGE_MIDDLE
+        start, transistor = read_step(corner.folder / "step" / "step.dat", before)
         figures = measure_blocks(corner)
     except BenchError as problem:
         print(f"agreement: {problem}", file=sys.stderr)
@@ -49,7 +51,7 @@ def main():
               file=sys.stderr)
         return 1
     try:
-        result = loop.run(first + start.size, input_step=(STEP_TIME, STEP_SIZE))
+        result = loop.run(first + start.size, input_step=(step_time, STEP_SIZE))
     except (FloatingPointError, RuntimeError) as problem:
         print(f"agreement: {problem}", file=sys.stderr)
         return 1
@@ -57,8 +59,8 @@ def main():
 
     # Compare the responses about their own levels before the step, because
     # the offset is not part of the step
-    transistor_step = transistor - np.mean(transistor[:PERIODS_BEFORE])
-    model_step = model - np.mean(model[:PERIODS_BEFORE])
+    transistor_step = transistor - np.mean(transistor[:before])
+    model_step = model - np.mean(model[:before])
     settled = np.mean(transistor_step[-8:])
     try:
         error = analysis.step_error_pct(transistor_step, model_step, settled)

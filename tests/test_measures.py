@@ -112,7 +112,12 @@ def test_idle_current():
 
 
 def test_offset():
-    expect("offset_known.cir", "offset.sp", {"offset_mv": (10.0, 0.005)})
+    # 10 mV of output less the 8 mV that the integrator's change accounts for
+    expect("offset_known.cir", "offset.sp", {"offset_mv": (2.0, 0.005)})
+
+
+def test_offset_truncated_fails():
+    stopped_early("offset_known.cir", "offset.sp", "tran 5n 55.5u", "tran 5n 54u", "offset_mv")
 
 
 def test_psrr():
