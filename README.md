@@ -232,9 +232,9 @@ bash .ci/run
 
 `make amp` builds the netlists and draws the modulator core if they are
 missing, then runs the loop, efficiency and idle benches at tt side by side,
-each on its own core. Each of them took 3.5 minutes or less at tt on this
-machine when it ran alone (`signoff sim signoff/clusterd.toml BENCH --corner
-tt`); `make amp` as a whole was not timed on a fresh clone.
+each on its own core. On a fresh clone at commit c75c0a5 with an empty `HOME`,
+`make amp` took 2 minutes of wall time on this machine (3.5 CPU-minutes),
+netlisting and drawing included.
 
 `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy and
 numba for the model), netlists every leaf cell, compiles the sequencer for
