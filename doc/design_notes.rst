@@ -920,7 +920,9 @@ periods in the 100 us window. Against one run per tone the margin read
 66.06 against 65.76 deg at tt and 68.21 against 67.78 deg at ss_hot (scratch
 runs). A rerun of the 1 MHz tone alone, with the same circuit and window,
 moved the node capacitance by 0.4 % and the margin by up to 0.5 deg, so the
-difference is within what the bench repeats to. The bench takes 53 s at tt.
+difference is within what the bench repeats to. At the eight crossings of
+``make crossing-carrier_loop`` the one-run bench read 60.7 to 71.1 deg, within
+0.6 deg of the five-run record at each. The bench takes 53 s at tt.
 
 Step bench shortened
 --------------------
