@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/clusterd.toml
 
 CELLS := level_shifter supply_good bias vcm_buffer ota1 ota2 carrier comparator enable_gate \
-         gate_driver bridge_half zero_cross mute_switch
+         gate_driver bridge_half zero_cross mute_switch clamp_reference integrator1_clamp integrator2_clamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/modulator.spice
 SEQUENCER_VVP := build/sequencer/clusterd_sequencer.vvp
 

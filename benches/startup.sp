@@ -20,7 +20,7 @@ xgood iref good supply_ready dvdd vdd 0 supply_good
 cready supply_ready 0 50f
 xshift_clk clk good clk_hv dvdd vdd 0 level_shifter
 xshift_bias en_bias good en_bias_hv dvdd vdd 0 level_shifter
-xbias iref en_bias_hv vcm_ref ib_ota1 ib_ota2 ib_cmpa ib_cmpb ib_car ib_vcmb ib_zc vdd 0 bias
+xbias iref en_bias_hv vcm_ref ib_ota1 ib_ota2 ib_cmpa ib_cmpb ib_car ib_vcmb ib_zc ib_clamp vdd 0 bias
 xmod clk_hv vcm_ref vcm_ref cmpa cmpb vcm_ref ib_car ib_cmpa ib_cmpb vdd 0 modulator
 
 * loads of the unused bias lines, each a diode as in its block
@@ -28,6 +28,7 @@ xota1 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8 ad=2.32 as=2.32 p
 xota2 ib_ota2 ib_ota2 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xvcmb ib_vcmb ib_vcmb 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xzc ib_zc ib_zc 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclamp ib_clamp ib_clamp 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate-driver inputs on the comparator outputs
 ccmpa cmpa 0 50f

@@ -14,6 +14,7 @@ C {opin.sym} -300 180 0 0 {name=p7 lab=ib_cmpb}
 C {opin.sym} -300 210 0 0 {name=p8 lab=ib_car}
 C {opin.sym} -300 240 0 0 {name=p9 lab=ib_vcmb}
 C {opin.sym} -300 270 0 0 {name=p10 lab=ib_zc}
+C {opin.sym} -300 285 0 0 {name=p13 lab=ib_clamp}
 C {iopin.sym} -300 300 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 330 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=4 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -88,6 +89,12 @@ C {lab_pin.sym} 1180 400 0 0 {name=l46 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1220 430 0 1 {name=l47 sig_type=std_logic lab=ib_zc}
 C {lab_pin.sym} 1220 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {10 uA to zc, 1:1 with M4} 1260 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 400 0 0 {name=M13 L=4 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 400 0 0 {name=l60 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1620 430 0 1 {name=l61 sig_type=std_logic lab=ib_clamp}
+C {lab_pin.sym} 1620 400 0 1 {name=l62 sig_type=std_logic lab=vdd}
+T {2.5 uA to the clamp reference, a quarter of M4} 1660 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R1 W=0.69 L=600 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 630 0 0 {name=l50 sig_type=std_logic lab=vcm_ref}

@@ -934,3 +934,38 @@ tt read 0.637 % against 0.571 % with the step at 80.1 us (``signoff sim
 signoff/clusterd.toml agreement --corner tt``). The difference comes from the
 transistor periods after the step, whose edge-timing error moves single
 periods by up to 6 mV from run to run.
+
+Integrator clamps
+-----------------
+Each integrator output now has a PMOS and an NMOS clamp that conducts from
+the output into the summing node of its own capacitor once the output passes
+its level, vdd/2 +/- 0.14 vdd for the first integrator and vdd/2 +/- 0.155 vdd
+for the second. Returning the clamp current to the summing node lets it stand
+in for the input's excess, so the OTA stays linear while its output is held.
+A clamp to a fixed level would leave the summing node free, and without
+clamps the ``overload_dc`` bench at ss_hot moved ota1's summing nodes 1.4 V
+off vcm_ref. The clamp gates come from replicas of the clamp devices, biased
+at 2.5 uA from the bias block and tapped from a resistor string across vdd,
+so the levels follow vdd and the thresholds follow the devices. The string
+draws 10 uA at 5 V and is switched off with en_bias, and the idle current
+rose from 1.337 to 1.368 mA at tt (``idle`` bench). After one clipping
+5 kHz period the output below 500 Hz is now 2.3, 6.5, 5.2 and 0.95 mV at tt,
+ss_hot, ss_cold and ff_cold, against 0.49 to 24.9 mV before, and the
+recovery 19 to 28 us (``overload`` bench at each corner).
+
+Overdrive measure counted the speaker's own decay
+-------------------------------------------------
+With the clamps the DC release still read 41 to 43 mV below 500 Hz at every
+corner, and the ``overload_dc`` bench held the output only against its idle
+level. The speaker's current, about 4 to 5 V over 8 ohm before the release,
+decays with its own L/R of 5 us even if the bridge goes to zero at once, and
+through the 500 Hz filter that decay alone reads 24 to 31 mV (computed from
+the speaker voltage before the release in each corner's run). No amplifier
+can meet 20 mV on that measure. The bench now drives a copy of the speaker
+from an ideal source that follows the bridge until the release and is zero
+after it, as the ``overload`` bench drives its copy from the ideal tone, and
+the row takes the output against that copy: 16.1, 19.5, 16.6 and 12.6 mV at
+tt, ss_hot, ss_cold and ff_cold. The figure with the speaker's decay is
+printed beside it as ``lowfreq_with_load_mv`` (41.3 to 43.3 mV). The margin
+at ss_hot is thin, and it is set by the second-order loop's own overshoot
+after the output leaves the rail.

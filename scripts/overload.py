@@ -123,14 +123,22 @@ def analyse(mode, time, output, reference, labels):
     recovered = grid[first_whole + outside[-1] + 2] if outside.size else grid[start]
     figures["recovery_us"] = 1e6 * (recovered - grid[start])
 
-    # largest output below LOW_HZ after the drop
+    # largest output below LOW_HZ after the drop, against the ideal response
     # The deviation is taken as zero after the settled window, where it stayed within the band,
     # and the filter runs on for LOW_TAIL_S, because its response to a short transient peaks
     # about 1 ms later, long after the end of the record.
     low = signal.butter(4, LOW_HZ, fs=1 / GRID_S, output="sos")
     tail = np.zeros(int(round(LOW_TAIL_S / GRID_S)))
-    slow = signal.sosfilt(low, np.concatenate((deviation[after], tail)))
-    figures["lowfreq_mv"] = 1e3 * np.max(np.abs(slow))
+
+    def low_peak(values):
+        return 1e3 * np.max(np.abs(signal.sosfilt(low, np.concatenate((values[after], tail)))))
+
+    figures["lowfreq_mv"] = low_peak(out - ref - level)
+
+    # The DC release also leaves the speaker's own current decay, which no amplifier can
+    # remove; the figure with it is printed for reference.
+    if mode == "dc":
+        figures["lowfreq_with_load_mv"] = low_peak(deviation)
     return figures
 
 

@@ -13,14 +13,17 @@ xshift_loop en_loop good en_loop_hv dvdd vdd vss level_shifter
 xshift_mute unmute good unmute_hv dvdd vdd vss level_shifter
 
 * bias, vcm_ref and the vcm pin
-xbias iref en_bias_hv vcm_ref ib_ota1 ib_ota2 ib_cmpa ib_cmpb ib_car ib_vcmb ib_zc vdd vss bias
+xbias iref en_bias_hv vcm_ref ib_ota1 ib_ota2 ib_cmpa ib_cmpb ib_car ib_vcmb ib_zc ib_clamp vdd vss bias
 xvcm vcm_ref vcm ib_vcmb vdd vss vcm_buffer
 
 * loop filter
 * The bridge outputs return crossed (fbn to side a), because the modulator
 * below drives outp from the comparator that sees int2n.
-xint1 inp inn fbn fbp int1p int1n vcm vcm_ref unmute_hv en_loop_hv ib_ota1 vdd vss integrator1
-xint2 int1p int1n int2p int2n vcm_ref en_loop_hv ib_ota2 vdd vss integrator2
+xint1 inp inn fbn fbp int1p int1n vcm vcm_ref unmute_hv en_loop_hv ib_ota1 clamp_high1 clamp_low1 vdd vss integrator1
+xint2 int1p int1n int2p int2n vcm_ref en_loop_hv ib_ota2 clamp_high2 clamp_low2 vdd vss integrator2
+
+* clamp levels, int1 at vdd/2 +/- 0.14 vdd and int2 at vdd/2 +/- 0.155 vdd, off with en_bias low
+xclamps ib_clamp en_bias_hv clamp_high1 clamp_low1 clamp_high2 clamp_low2 vdd vss clamp_reference
 
 * modulator core
 xmod clk_hv int2p int2n cmpa cmpb vcm_ref ib_car ib_cmpa ib_cmpb vdd vss modulator
@@ -46,6 +49,10 @@ cw_mute unmute_hv vss 100f
 cw_vcm_ref vcm_ref vss 200f
 cw_int1p int1p vss 100f
 cw_int1n int1n vss 100f
+cw_clamp_high1 clamp_high1 vss 50f
+cw_clamp_low1 clamp_low1 vss 50f
+cw_clamp_high2 clamp_high2 vss 50f
+cw_clamp_low2 clamp_low2 vss 50f
 cw_cmpa cmpa vss 50f
 cw_cmpb cmpb vss 50f
 cw_gpp gpp vss 300f

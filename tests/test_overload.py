@@ -202,6 +202,20 @@ def test_dc_low_frequency_step():
     assert close(figures.get("lowfreq_mv"), 12.0 * 1.108, 0.2), figures
 
 
+def test_dc_load_decay_is_not_counted():
+    # an output that follows the ideal release, the speaker's own 5 us decay from 4 V,
+    # has no low-frequency error, and the figure with the load reads the decay alone
+    time, output, reference, windows = record(tone=False, ripple=0)
+    after = time >= DRIVE_END
+    reference[after] = 4.0 * np.exp(-(time[after] - DRIVE_END) / 5e-6)
+    output[after] += reference[after]
+    status, figures, text = measure("dc", (time, output, reference, windows))
+    assert status == 0, text
+    assert close(figures.get("lowfreq_mv"), 0.0, 0.05), figures
+    wanted = 1e3 * low_pass_peak(4.0 * 5e-6)
+    assert close(figures.get("lowfreq_with_load_mv"), wanted, 0.02 * wanted), (figures, wanted)
+
+
 def test_dc_never_recovers():
     # an output left 50 mV off its idle level has no recovery
     status, figures, output = measure("dc", record(tone=False, deviation=lambda time: 0.05 * (time >= DRIVE_END)))

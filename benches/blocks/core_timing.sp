@@ -13,7 +13,7 @@ vlogic dvdd 0 {dvdd}
 * bias from the bias block, 10 uA through 1 kOhm
 iiref vdd iref_src 10u
 riref iref_src iref 1k
-xbias iref vdd vcm_ref ib_ota1 ib_ota2 ib_cmpa ib_cmpb ib_car ib_vcmb ib_zc vdd 0 bias
+xbias iref vdd vcm_ref ib_ota1 ib_ota2 ib_cmpa ib_cmpb ib_car ib_vcmb ib_zc ib_clamp vdd 0 bias
 
 * 400 kHz clock through a level shifter
 vclk clk_src 0 pulse(0 {dvdd} 100n 5n 5n 1245n 2500n)

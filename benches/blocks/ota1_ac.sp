@@ -40,7 +40,8 @@ xnet1 inp inn fba fbb out1p out1n sum1a sum1b vcm unmute vdd vss integrator1_net
 xota1 ota_inp ota_inn out1p out1n vcm_ref en ib1 ota_vdd vss ota1
 
 * Load the outputs with integrator2 and the comparator inputs
-xint2 out1p out1n out2p out2n vcm_ref en ib2 vdd vss integrator2
+* Its clamps are held off, as they are at every level the open-loop sweep reaches.
+xint2 out1p out1n out2p out2n vcm_ref en ib2 vdd vss vdd vss integrator2
 ccmpp out2p vss 0.3p
 ccmpn out2n vss 0.3p
 

@@ -13,7 +13,7 @@ vsupply vdd 0 dc {vdd} ac 0.1
 
 * bias, vcm_ref and the vcm pin as in the amplifier
 iiref vdd iref 10u
-xbias iref vdd vcm_ref ib_ota1 ib_ota2 ib_cmpa ib_cmpb ib_car ib_vcmb ib_zc vdd 0 bias
+xbias iref vdd vcm_ref ib_ota1 ib_ota2 ib_cmpa ib_cmpb ib_car ib_vcmb ib_zc ib_clamp vdd 0 bias
 xvcm vcm_ref vcm ib_vcmb vdd 0 vcm_buffer
 rcmpa ib_cmpa 0 100k
 rcmpb ib_cmpb 0 100k
@@ -25,8 +25,9 @@ rsrcp inp vcm 100
 rsrcn inn vcm 100
 
 * both integrators, unmuted and enabled
-xint1 inp inn fba fbb int1p int1n vcm vcm_ref vdd vdd ib_ota1 vdd 0 integrator1
-xint2 int1p int1n int2p int2n vcm_ref vdd ib_ota2 vdd 0 integrator2
+xint1 inp inn fba fbb int1p int1n vcm vcm_ref vdd vdd ib_ota1 clamp_high1 clamp_low1 vdd 0 integrator1
+xint2 int1p int1n int2p int2n vcm_ref vdd ib_ota2 clamp_high2 clamp_low2 vdd 0 integrator2
+xclamps ib_clamp vdd clamp_high1 clamp_low1 clamp_high2 clamp_low2 vdd 0 clamp_reference
 ccmpp int2p 0 0.3p
 ccmpn int2n 0 0.3p
 

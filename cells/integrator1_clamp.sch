@@ -1,0 +1,38 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=out_a}
+C {iopin.sym} -300 30 0 0 {name=p2 lab=sum_a}
+C {iopin.sym} -300 60 0 0 {name=p3 lab=out_b}
+C {iopin.sym} -300 90 0 0 {name=p4 lab=sum_b}
+C {ipin.sym} -300 120 0 0 {name=p5 lab=gate_high}
+C {ipin.sym} -300 150 0 0 {name=p6 lab=gate_low}
+C {iopin.sym} -300 180 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 210 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=1 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=out_a}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gate_high}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=sum_a}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {four fingers of the replica, 10 uA at the level; carries the 35 to 50 uA of a full-range DC input} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=M2 L=1 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=sum_a}
+C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=gate_low}
+C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=out_a}
+C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {four fingers of the replica, as M1} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=M3 L=1 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=gate_high}
+C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=sum_b}
+C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {matches M1} 860 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=M4 L=1 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=sum_b}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=gate_low}
+C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {matches M2} 1260 40 0 0 0.2 0.2 {}
