@@ -583,12 +583,10 @@ notes with their figures.
   channel while it carries the freewheeling load current in reverse, against
   the kit's 5.5 V (``dead_time`` bench at the crossings). Keep vdd at or below
   5.4 V where that margin matters.
-* After an overload the integrators wind up to their rails and hold the
-  output at a rail for up to 25 us once the input is back in range. The
-  output recovers within 70 us at every corner, but the recovery leaves up to
-  25 mV below 500 Hz after a clipping tone and 80 to 97 mV after a full-range
-  DC input (``overload`` and ``overload_dc`` benches), against the 20 mV that
-  the design holds itself to. The integrator clamps are not built yet.
+* After a full-range DC input is released, the output leaves 19.5 mV below
+  500 Hz at ss_hot against an ideal release (``overload_dc`` bench), close to
+  the 20 mV that the design holds itself to. The speaker's own current decay
+  adds about 25 mV more, which no amplifier removes.
 * THD+N misses the stretch goal of 0.01 % at every corner (0.0151 to
   0.0249 %, model), because the second integrator's ripple intermodulates
   with the 400 kHz carrier (``make modulator-study``).

@@ -969,3 +969,23 @@ tt, ss_hot, ss_cold and ff_cold. The figure with the speaker's decay is
 printed beside it as ``lowfreq_with_load_mv`` (41.3 to 43.3 mV). The margin
 at ss_hot is thin, and it is set by the second-order loop's own overshoot
 after the output leaves the rail.
+
+Clamps gave the supply bench a false operating point
+----------------------------------------------------
+The first CI run with the clamps failed the model's THD+N and PSRR rows at
+ss_cold and ff_cold (70.7 % and -22.9 dB at ff_cold), and the planted Rin
+fault was no longer caught. The ``ota1_psrr`` bench, whose conversion the
+model takes, had the clamps and their reference connected. Its operating
+point at ff_cold put both outputs of the second integrator, and in one sample
+of the first as well, within 0.05 V of vdd, with the summing nodes there too
+and the PMOS clamps on (scratch runs of four mismatch samples, which read
+39.7 to 133 dB). At idle in the amplifier every clamp is about 0.7 V from its
+level, so the bench now holds the clamps off, as ``ota1_ac`` and
+``int1_noise`` do. Over the 30 samples at tt it reads 82.1 dB at least
+(``signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30``);
+the figures differ from the 79.8 dB before the clamps because the added
+devices change each seed's draws. The second state is a hazard of the
+circuit that no whole-amplifier transient has entered, and it stands in
+``signoff/pending`` (clamp_false_state) until a bench shows that the
+amplifier cannot reach it from power-up or the clamps are changed so that it
+cannot exist.

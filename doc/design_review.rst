@@ -204,7 +204,7 @@ figure is still unmet is also listed in ``signoff/pending``.
      - design notes (gain spread over the crossings); make crossings (loop)
 
 The longest CI runs are the tone and the overload benches, which are listed
-first. The 30 offset samples are whole-amplifier runs of 80 us each.
+first. The 30 offset samples are whole-amplifier runs of 55.5 us each.
 
 Review of the built specification
 ---------------------------------
@@ -257,7 +257,12 @@ record. Cases 20 to 29 came of it. The three power-stage cases (20, 24 and
        and no bench overdrove the input.
      - not shown at every corner
      - Overload benches with a clipping tone and with a full-range DC input.
-     - ``overload`` and ``overload_dc`` rows at every corner
+       Both integrators wound up to their rails, so each output is now
+       clamped into its own summing node past its level, and the DC input's
+       low-frequency error is taken against an ideal release across a copy of
+       the speaker (design notes).
+     - ``overload`` and ``overload_dc`` rows at every corner;
+       ``tests/test_overload.py``
    * - 24
      - With en_bias low the comparators' output stages float, no figure gives
        the shutdown current, and the vcm_ref divider alone draws 8.5 to
@@ -289,8 +294,12 @@ record. Cases 20 to 29 came of it. The three power-stage cases (20, 24 and
        from the first cut, and several datasheet figures disagreed with their
        records or named no run.
      - documents
-     - Every cited record is rerun on today's circuit and committed, the plot
-       is made again, and each figure names its run.
+     - The model, agreement, curves, THD comparison, loop gain, THD and
+       modulator study records are rerun on the circuit with R2 at four units
+       and committed, the plot is made again, and each figure names its run.
+       The crossings (other than the carrier loop's), power-up, whole-amplifier
+       PSRR and enable-and-mute records predate that change and the
+       integrator clamps, and the README says so.
      - the records in ``results/``
    * - 28
      - In every resting state the 6 mm NMOS is fully on, so an output shorted
@@ -305,6 +314,7 @@ record. Cases 20 to 29 came of it. The three power-stage cases (20, 24 and
        loop bench took about 20.
      - a new user's first step fails
      - Every simulating target builds the netlists and the drawn core, and
-       ``make amp`` runs its three benches side by side.
+       ``make amp`` runs its three benches side by side, in 2 minutes on a
+       fresh clone.
      - ``make amp`` on a fresh clone (README)
 

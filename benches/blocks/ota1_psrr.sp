@@ -24,10 +24,10 @@ rzc ib_zc 0 100k
 rsrcp inp vcm 100
 rsrcn inn vcm 100
 
-* both integrators, unmuted and enabled
-xint1 inp inn fba fbb int1p int1n vcm vcm_ref vdd vdd ib_ota1 clamp_high1 clamp_low1 vdd 0 integrator1
-xint2 int1p int1n int2p int2n vcm_ref vdd ib_ota2 clamp_high2 clamp_low2 vdd 0 integrator2
-xclamps ib_clamp vdd clamp_high1 clamp_low1 clamp_high2 clamp_low2 vdd 0 clamp_reference
+* both integrators, unmuted and enabled, their clamps held off as they are at idle
+xint1 inp inn fba fbb int1p int1n vcm vcm_ref vdd vdd ib_ota1 vdd 0 vdd 0 integrator1
+xint2 int1p int1n int2p int2n vcm_ref vdd ib_ota2 vdd 0 vdd 0 integrator2
+rclamp ib_clamp 0 100k
 ccmpp int2p 0 0.3p
 ccmpn int2n 0 0.3p
 

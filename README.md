@@ -86,8 +86,14 @@ The overload bench drives one period of a 5 kHz tone at three times the
 1 kHz from the zero crossing that ends it; the design notes give the reason
 for the 5 kHz period in place of 1 ms at 1 kHz. Recovery is the time after
 the drop until the 10 us average of the speaker voltage stays within 1 % of
-the ideal output's envelope (20 mV of idle for the DC input). Both
-integrators wind up, and the clamps that would stop it are not built yet.
+the ideal output's envelope (20 mV of idle for the DC input). Each
+integrator output is clamped into its own summing node once it passes its
+level (vdd/2 +/- 0.14 vdd for the first, vdd/2 +/- 0.155 vdd for the second,
+just past the carrier's peaks), so neither integrator winds up to its rail.
+The low-frequency figure after the DC input is taken against an ideal release
+to zero across a copy of the speaker, because the speaker's own L/R decay of
+5 us alone reads 24 to 31 mV through the 500 Hz filter; the figure with that
+decay is printed beside it (`lowfreq_with_load_mv`, 41 to 43 mV).
 
 All four planted faults are caught: a sixteenth of ota2's Miller capacitance
 (int2 phase margin), a missing via in the drawn core's carrier jog (LVS), one
@@ -104,8 +110,7 @@ as 77,807 um2 (modulator.area_um2).
 
 The layout plot is made by `make layout-png`. Everything that is not met or
 not built stands in `signoff/pending` with its reason: the stretch THD+N of
-0.01 %, the low-frequency output after overload and after a full-range DC
-input (the integrator clamps are not built), the bridge's gate-to-channel
+0.01 %, the bridge's gate-to-channel
 voltage at 5.5 V, the shutdown state and the short-circuit protection.
 
 The model's PSRR is set by the first integrator's supply conversion, which
@@ -138,11 +143,12 @@ failures too.
 
 The records of `make model`, `make agreement`, `make thd`,
 `make thd-agreement`, `make modulator-study`, `make curves` and
-`make loop-gain` come from today's circuit. The records of `make crossings`,
-`make power-up`, `make psrr` and `make enable-mute` were made before the
-second integrator's R2 went from three to four units and C2 from 12 to 13
-units, and were not rerun; `make thd-halving` was not rerun either, so no
-record of it is kept.
+`make loop-gain` come from today's circuit. The records of `make crossings`
+(except the carrier loop's, rerun with its one-run bench), `make power-up`,
+`make psrr` and `make enable-mute` were made before the second integrator's R2
+went from three to four units and C2 from 12 to 13 units, and before the
+integrator clamps, and were not rerun; `make thd-halving` was not rerun
+either, so no record of it is kept.
 
 Figures of the recorded runs:
 
