@@ -29,6 +29,15 @@ Block diagram
       -> en_bias, en_switch, en_loop, unmute (held low by supply_good)
   iref - bias - every block;  vdd/2 - vcm_ref - vcm_buffer - vcm pin, mute return
   inp-inn - zero_cross - zc
+  vdd string - clamp_reference - output clamps of both integrators, into their summing nodes
+
+Each integrator output is clamped into the summing node of its own
+capacitor once it passes its level, vdd/2 +/- 0.14 vdd for the first
+integrator and vdd/2 +/- 0.155 vdd for the second, just past the carrier's
+peaks. The clamps are off in normal operation, and after an overload they keep
+both integrators from winding up, so the output returns within 40 us of the
+input coming back into range (``overload`` and ``overload_dc`` benches at
+every corner).
 
 The carrier and both comparators form the modulator core, which is drawn in
 Magic with common-centroid comparator inputs. Every figure below that comes
@@ -199,8 +208,8 @@ repeats any of them.
      - ``model``
    * - THD+N, 1 kHz, 0.25 W, no ripple (%)
      -
-     - 0.0203
-     - 0.0267
+     - 0.0200
+     - 0.0265
      -
      -
      - ``make thd``, 2 ns step, one period, extracted core
@@ -343,9 +352,9 @@ output, and the stock flow no routing violation, with a worst slack of
 0.151 ns at the slow corner and 0.086 ns at the fast corner (5 % derate),
 both hold checks (``seq_bench``, ``seq_reset`` and ``seq_flow``).
 
-The loop model reads 5.2 % under the transistors' THD+N at tt and 6.9 % under
-at its worst corner, ss_hot (0.0192 against 0.0203 % and 0.0249 against
-0.0267 %, ``make thd-agreement``). Its THD+N includes the noise estimate. Its
+The loop model reads 4.1 % under the transistors' THD+N at tt and 6.3 % under
+at its worst corner, ss_hot (0.0192 against 0.0200 % and 0.0249 against
+0.0265 %, ``make thd-agreement``). Its THD+N includes the noise estimate. Its
 PSRR is the first integrator's supply conversion at 3 sigma over 30
 fixed-seed samples of the ``ota1_psrr`` bench at each corner, because the
 switching loop alone converts no supply ripple into differential output in
@@ -583,6 +592,12 @@ notes with their figures.
   channel while it carries the freewheeling load current in reverse, against
   the kit's 5.5 V (``dead_time`` bench at the crossings). Keep vdd at or below
   5.4 V where that margin matters.
+* The integrator clamps give the loop filter a second DC state, with an
+  integrator's outputs and summing nodes near vdd and its PMOS clamps on,
+  which the DC operating point of the ``ota1_psrr`` bench finds at ff_cold
+  when the clamps are connected. No whole-amplifier run from power-up has
+  entered it, but none shows that it cannot (``signoff/pending``,
+  clamp_false_state).
 * After a full-range DC input is released, the output leaves 19.5 mV below
   500 Hz at ss_hot against an ideal release (``overload_dc`` bench), close to
   the 20 mV that the design holds itself to. The speaker's own current decay

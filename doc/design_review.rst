@@ -260,7 +260,8 @@ record. Cases 20 to 29 came of it. The three power-stage cases (20, 24 and
        Both integrators wound up to their rails, so each output is now
        clamped into its own summing node past its level, and the DC input's
        low-frequency error is taken against an ideal release across a copy of
-       the speaker (design notes).
+       the speaker (design notes). The clamps add a second DC state, which
+       stands in ``signoff/pending`` (clamp_false_state).
      - ``overload`` and ``overload_dc`` rows at every corner;
        ``tests/test_overload.py``
    * - 24

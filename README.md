@@ -28,6 +28,7 @@ one behind it.
    ─ en_bias, en_switch, en_loop, unmute (held low by supply_good)
  iref ─ bias ─ every block;  vdd/2 ─ vcm_ref ─ vcm_buffer ─ vcm pin, mute return
  inp-inn ─ zero_cross ─ zc (dvdd)
+ vdd string ─ clamp_reference ─ output clamps of both integrators, into their summing nodes
 ```
 
 ## Results
@@ -141,9 +142,12 @@ failures too.
 | `make loop-gain` | the switching loop's gain by injection at tt, ss_hot and ff_cold, at idle and with 0.5 V DC | `results/loop_gain.txt` |
 | `make block-NAME` | one block bench at four corners | `results/blocks/` |
 
-The records of `make model`, `make agreement`, `make thd`,
-`make thd-agreement`, `make modulator-study`, `make curves` and
-`make loop-gain` come from today's circuit. The records of `make crossings`
+The record of `make thd` comes from today's circuit, with the integrator
+clamps. The records of `make model`, `make agreement`, `make thd-agreement`,
+`make modulator-study`, `make curves` and `make loop-gain` come from the
+circuit with R2 at four units, before the clamps were added; the model has no
+clamps, and CI reruns the model and the agreement on today's circuit. The
+records of `make crossings`
 (except the carrier loop's, rerun with its one-run bench), `make power-up`,
 `make psrr` and `make enable-mute` were made before the second integrator's R2
 went from three to four units and C2 from 12 to 13 units, and before the
@@ -167,15 +171,16 @@ Figures of the recorded runs:
   ff_cold. Both tables, point by point, are in `results/loop_gain.txt` and
   `results/model.txt`.
 - THD at 1 kHz and 0.25 W on transistors (`make thd`, speaker current, 2 ns
-  step, one period after 0.1 ms, no ripple): THD+N 0.0203 % at tt and
-  0.0267 % at ss_hot, odd harmonics -77 to -98 dBc from H3 to H19. Before the
+  step, one period after 0.1 ms, no ripple): THD+N 0.0200 % at tt and
+  0.0265 % at ss_hot with the integrator clamps, against 0.0203 and 0.0267 %
+  without them, odd harmonics -77 to -104 dBc from H3 to H19. Before the
   outer-loop change it was 0.018 and 0.024 %; the design notes record the
   trade.
 - Loop model (`make model`): THD+N at 1 kHz and 0.25 W with 200 mVpp of
   217 Hz ripple is 0.0192 % at tt, 0.0249 % at ss_hot, 0.0229 % at ss_cold
   and 0.0151 % at ff_cold; PSRR at 1 kHz is 77.7, 75.0, 70.9 and 71.8 dB;
   the idle noise estimate is 22.5, 28.2, 20.6 and 18.4 uV A-weighted. Its
-  THD+N reads 5.2 % under the transistors' at tt and 6.9 % under at ss_hot,
+  THD+N reads 4.1 % under the transistors' at tt and 6.3 % under at ss_hot,
   its worst corner (`make thd-agreement`).
 - Agreement (`make agreement`): the model's switching-averaged step differs
   from the transistors' by 0.57, 0.59, 0.69 and 0.62 % RMS of the step at tt,
