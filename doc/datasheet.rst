@@ -143,7 +143,7 @@ Electrical characteristics
 Each figure names the bench that made it, at the corner of its column. The
 ``model`` rows come from the loop model, which takes its parameters from
 block benches at the same corner. Figures without a make target come from
-the CI run of ``bash .ci/run`` at commit 44567fd, and ``signoff sim signoff/clusterd.toml BENCH --corner CORNER``
+the CI run of ``bash .ci/run`` at commit 753f7cd, and ``signoff sim signoff/clusterd.toml BENCH --corner CORNER``
 repeats any of them.
 
 .. list-table::
@@ -166,14 +166,14 @@ repeats any of them.
      - ``tone``, clusterd from power-up, extracted core
    * - Closed-loop gain (V/V)
      - 3.92 to 4.08
-     - 4.000
-     - 3.982
-     - 3.990
-     - 4.011
+     - 3.999
+     - 3.983
+     - 3.989
+     - 4.005
      - ``loop``, clusterd from power-up, extracted core
    * - Switching frequency (kHz)
      - 396 to 404
-     - 400.0
+     - 399.9
      - 400.0
      - 400.0
      - 400.0
@@ -183,18 +183,18 @@ repeats any of them.
      - 90.3
      - 87.2
      - 91.3
-     - 92.2
+     - 92.1
      - ``efficiency``, extracted core
    * - Idle supply current at 5 V (mA)
      - at most 3.5
-     - 1.34
+     - 1.37
      -
      -
      -
      - ``idle``, extracted core
    * - Output offset, 3 sigma of 30 samples (mV)
      - at most 25
-     - 18.7
+     - 11.7
      -
      -
      -
@@ -202,7 +202,7 @@ repeats any of them.
    * - THD+N, 1 kHz, 0.25 W, 200 mVpp ripple at 217 Hz (%)
      - at most 0.05
      - 0.0192
-     - 0.0249
+     - 0.0248
      - 0.0229
      - 0.0151
      - ``model``
@@ -215,10 +215,10 @@ repeats any of them.
      - ``make thd``, 2 ns step, one period, extracted core
    * - PSRR, 1 kHz, 200 mVpp, 3 sigma (dB)
      - at least 65
-     - 77.7
-     - 75.0
-     - 70.9
-     - 71.8
+     - 77.9
+     - 75.6
+     - 70.4
+     - 73.7
      - ``model``, set by the ``ota1_psrr`` conversion
    * - PSRR, 1 kHz, 200 mVpp, 3 sigma of 10 samples (dB)
      -
@@ -236,10 +236,10 @@ repeats any of them.
      - ``model``, estimate from .noise
    * - Model against transistors, 100 mV step (% RMS)
      - at most 3
-     - 0.57
-     - 0.59
-     - 0.69
-     - 0.62
+     - 0.68
+     - 0.53
+     - 0.73
+     - 0.74
      - ``agreement``, extracted core
    * - int1 OTA phase margin (deg)
      - at least 55
@@ -278,10 +278,10 @@ repeats any of them.
      - ``stability``, schematic
    * - Carrier centring phase margin (deg)
      - at least 55
-     - 65.8
-     - 67.8
-     - 63.0
-     - 64.5
+     - 66.1
+     - 68.2
+     - 62.8
+     - 65.1
      - ``carrier_loop``, extracted core
    * - Carrier start from en_bias (us)
      - at most 20
@@ -307,38 +307,38 @@ repeats any of them.
    * - Outer loop phase margin, model (deg)
      - at least 55
      - 62.2
-     - 63.8
+     - 63.7
      - 63.1
-     - 58.4
+     - 58.5
      - ``model``
    * - Recovery after a clipping tone (us)
      - at most 1000
-     - 34.0
-     - 56.4
-     - 47.6
-     - 26.1
+     - 23.0
+     - 28.2
+     - 26.9
+     - 19.0
      - ``overload``, extracted core
    * - Output below 500 Hz after it (mV)
      - at most 20
-     - 0.49
-     - 24.9
-     - 15.5
-     - 7.5
-     - ``overload``, extracted core, missed at ss_hot
+     - 2.28
+     - 6.49
+     - 5.21
+     - 0.95
+     - ``overload``, extracted core
    * - Recovery after a full-range DC input (us)
      - at most 1000
-     - 47.7
-     - 68.7
-     - 61.8
-     - 45.3
+     - 29.8
+     - 39.0
+     - 36.2
+     - 33.1
      - ``overload_dc``, extracted core
    * - Output below 500 Hz after it (mV)
      - at most 20
-     - 88.1
-     - 96.9
-     - 92.5
-     - 80.2
-     - ``overload_dc``, extracted core, missed
+     - 16.1
+     - 19.5
+     - 16.6
+     - 12.6
+     - ``overload_dc``, extracted core, against an ideal release
    * - Output with en_bias low (mV)
      - at most 10
      - 0.0003
@@ -562,16 +562,16 @@ Figures that follow
         - clusterd
       * - THD+N at 1 kHz
         - 0.0027 % at 500 mW, 3.6 V
-        - 0.0192 % at 250 mW, tt (model), 0.0249 % at ss_hot
+        - 0.0192 % at 250 mW, tt (model), 0.0248 % at ss_hot
       * - PSRR at 1 kHz, 200 mVpp
         - 90 dB (101 dB at 217 Hz)
-        - 77.7 dB at 3 sigma of mismatch, tt (model)
+        - 77.9 dB at 3 sigma of mismatch, tt (model)
       * - Efficiency
         - 94 %
         - 90.3 % at 0.5 W DC, tt
       * - Quiescent current
         - 3.1 mA
-        - 1.34 mA at 5 V, tt
+        - 1.37 mA at 5 V, tt
       * - Idle noise, A-weighted
         - about 35 uV
         - 22.5 uV at tt (estimate from .noise)

@@ -34,8 +34,8 @@ one behind it.
 ## Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone
-(commit 44567fd, 8 cores; the commits after it change only the documents and
-share one waveform reader between two measures), which runs `signoff run` on
+(commit 753f7cd, 8 cores; the commits after it change only the documents and
+the records in `results/`), which runs `signoff run` on
 `signoff/clusterd.toml` and `signoff/modulator.toml` side by side.
 `signoff sim signoff/clusterd.toml BENCH --corner CORNER` repeats any one of
 them. The modulator core (carrier and both comparators) is drawn, and every
@@ -45,38 +45,36 @@ are mixed: schematic blocks around the extracted core. The tone and loop
 benches run clusterd, with its sequencer in Icarus, from the supply ramp. The
 stability and ota1_psrr rows are schematic alone, and the model rows come
 from the loop model (`model/`), which runs the block benches that give its
-parameters at the same corner. In that run the amplifier's configuration
-ended with SIGNOFF OPEN, because the two low-frequency overload rows are
-missed (they stand in `signoff/pending`), and the drawn core's with SIGNOFF
-PASS.
+parameters at the same corner. In that run both configurations, the
+amplifier's and the drawn core's, ended with SIGNOFF PASS.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
 | Output power at 1 kHz (mW) | at least 240 | 248.4 | | | | tone, clusterd from power-up | extracted core |
-| Closed-loop gain (V/V) | 3.92 to 4.08 | 4.000 | 3.982 | 3.990 | 4.011 | loop, clusterd from power-up | extracted core |
-| Switching frequency (kHz) | 396 to 404 | 400.0 | 400.0 | 400.0 | 400.0 | loop, clusterd from power-up | extracted core |
-| Efficiency at 2 V DC (%) | at least 80 | 90.3 | 87.2 | 91.3 | 92.2 | efficiency | extracted core |
-| Idle supply current (mA) | at most 3.5 | 1.34 | | | | idle | extracted core |
-| Output offset, 3 sigma of 30 samples (mV) | at most 25 | 18.7 | | | | offset | extracted core |
-| THD+N, 1 kHz, 0.25 W, 200 mVpp ripple (%) | at most 0.05 | 0.0192 | 0.0249 | 0.0229 | 0.0151 | model | model |
-| PSRR at 1 kHz, 200 mVpp, 3 sigma (dB) | at least 65 | 77.7 | 75.0 | 70.9 | 71.8 | model (the ota1_psrr conversion) | model |
-| ota1 supply rejection, each of 30 samples (dB, own row) | at least 65 | 79.8 | | | | ota1_psrr | schematic |
-| Model against transistors, 100 mV step (% RMS) | at most 3 | 0.57 | 0.59 | 0.69 | 0.62 | agreement | model and extracted core |
-| Outer-loop phase margin (deg, own row) | at least 55 | 62.2 | 63.8 | 63.1 | 58.4 | model | model |
-| THD+N, stretch (%) | at most 0.01 | 0.0192 | 0.0249 | 0.0229 | 0.0151 | model | model, missed |
+| Closed-loop gain (V/V) | 3.92 to 4.08 | 3.999 | 3.983 | 3.989 | 4.005 | loop, clusterd from power-up | extracted core |
+| Switching frequency (kHz) | 396 to 404 | 399.9 | 400.0 | 400.0 | 400.0 | loop, clusterd from power-up | extracted core |
+| Efficiency at 2 V DC (%) | at least 80 | 90.3 | 87.2 | 91.3 | 92.1 | efficiency | extracted core |
+| Idle supply current (mA) | at most 3.5 | 1.37 | | | | idle | extracted core |
+| Output offset, 3 sigma of 30 samples (mV) | at most 25 | 11.7 | | | | offset | extracted core |
+| THD+N, 1 kHz, 0.25 W, 200 mVpp ripple (%) | at most 0.05 | 0.0192 | 0.0248 | 0.0229 | 0.0151 | model | model |
+| PSRR at 1 kHz, 200 mVpp, 3 sigma (dB) | at least 65 | 77.9 | 75.6 | 70.4 | 73.7 | model (the ota1_psrr conversion) | model |
+| ota1 supply rejection, each of 30 samples (dB, own row) | at least 65 | 82.1 | | | | ota1_psrr | schematic |
+| Model against transistors, 100 mV step (% RMS) | at most 3 | 0.68 | 0.53 | 0.73 | 0.74 | agreement | model and extracted core |
+| Outer-loop phase margin (deg, own row) | at least 55 | 62.2 | 63.7 | 63.1 | 58.5 | model | model |
+| THD+N, stretch (%) | at most 0.01 | 0.0192 | 0.0248 | 0.0229 | 0.0151 | model | model, missed |
 | Idle noise, A-weighted, stretch (uV) | at most 40 | 22.5 | 28.2 | 20.6 | 18.4 | model | estimate from .noise |
 | int1 phase margin (deg) | at least 55 | 83.2 | 83.0 | 97.0 | 83.2 | stability | schematic |
 | int2 phase margin (deg) | at least 55 | 89.6 | 89.6 | 97.2 | 89.4 | stability | schematic |
 | int1 CMFB phase margin (deg) | at least 55 | 78.2 | 79.6 | 80.7 | 76.8 | stability | schematic |
 | int2 CMFB phase margin (deg) | at least 55 | 74.1 | 76.0 | 77.1 | 72.0 | stability | schematic |
 | vcm buffer phase margin (deg) | at least 55 | 84.0 | 85.3 | 84.6 | 82.7 | stability | schematic |
-| Carrier centring phase margin (deg) | at least 55 | 65.8 | 67.8 | 63.0 | 64.5 | carrier_loop | extracted core |
+| Carrier centring phase margin (deg) | at least 55 | 66.1 | 68.2 | 62.8 | 65.1 | carrier_loop | extracted core |
 | Carrier start from en_bias (us) | at most 20 | 13.5 | 18.5 | 13.5 | 11.0 | startup | extracted core |
 | Output with en_bias low (mV, own row) | at most 10 | 0.0003 | 0.0004 | 0.0003 | 0.0004 | enable_guard | extracted core |
-| Recovery after a clipping tone (us, own row) | at most 1000 | 34.0 | 56.4 | 47.6 | 26.1 | overload | extracted core |
-| Output below 500 Hz after it (mV, own row) | at most 20 | 0.49 | 24.9 | 15.5 | 7.5 | overload | extracted core, missed |
-| Recovery after a full-range DC input (us, own row) | at most 1000 | 47.7 | 68.7 | 61.8 | 45.3 | overload_dc | extracted core |
-| Output below 500 Hz after it (mV, own row) | at most 20 | 88.1 | 96.9 | 92.5 | 80.2 | overload_dc | extracted core, missed |
+| Recovery after a clipping tone (us, own row) | at most 1000 | 23.0 | 28.2 | 26.9 | 19.0 | overload | extracted core |
+| Output below 500 Hz after it (mV, own row) | at most 20 | 2.28 | 6.49 | 5.21 | 0.95 | overload | extracted core |
+| Recovery after a full-range DC input (us, own row) | at most 1000 | 29.8 | 39.0 | 36.2 | 33.1 | overload_dc | extracted core |
+| Output below 500 Hz after it (mV, own row) | at most 20 | 16.1 | 19.5 | 16.6 | 12.6 | overload_dc | extracted core, against an ideal release |
 | Sequencer testbench failures | 0 | 0 | | | | seq_bench | RTL in Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | seq_reset | RTL in Icarus |
 | Sequencer routing violations | 0 | 0 | | | | seq_flow | sky130hd, stock flow |
@@ -96,6 +94,11 @@ to zero across a copy of the speaker, because the speaker's own L/R decay of
 5 us alone reads 24 to 31 mV through the 500 Hz filter; the figure with that
 decay is printed beside it (`lowfreq_with_load_mv`, 41 to 43 mV).
 
+The offset is the average of the differential output over four periods at
+idle, less the part that the first integrator's capacitor change over the same
+window accounts for, because at idle a differential pulse comes only every few
+periods (design notes).
+
 All four planted faults are caught: a sixteenth of ota2's Miller capacitance
 (int2 phase margin), a missing via in the drawn core's carrier jog (LVS), one
 input-resistor string of the first integrator a unit short (the `ota1_psrr`
@@ -111,8 +114,9 @@ as 77,807 um2 (modulator.area_um2).
 
 The layout plot is made by `make layout-png`. Everything that is not met or
 not built stands in `signoff/pending` with its reason: the stretch THD+N of
-0.01 %, the bridge's gate-to-channel
-voltage at 5.5 V, the shutdown state and the short-circuit protection.
+0.01 %, the bridge's gate-to-channel voltage at 5.5 V, the second DC state
+that the integrator clamps allow, the shutdown state and the short-circuit
+protection.
 
 The model's PSRR is set by the first integrator's supply conversion, which
 the model takes from the `ota1_psrr` bench at 3 sigma over 30 fixed-seed
@@ -256,27 +260,30 @@ measures, of the noise weighting and of the click measure), prints the open
 items and runs `signoff run` on each configuration in `signoff/` side by side,
 the amplifier's on every core (`nproc`).
 
-On this machine (8 cores) it took 42 min 35 s at commit 44567fd, with `HOME`
-an empty folder, and 300 CPU-minutes. A second clean-clone run at commit f14b198, after the
-last change to the code, exited 0 in 42 min 0 s with 303 CPU-minutes and the
-same verdicts. That is over the 180 CPU-minutes that
-would let it finish within two hours on a 2-core machine. By bench, from the
-run folders' times (wall time of each run, with 9 runs on 8 cores):
+On this machine (8 cores), with `HOME` an empty folder, a clean-clone run at
+commit 753f7cd exited 0 in 20 min 5 s and used 110 CPU-minutes (user and
+system time of `.ci/run` and every process under it, from `/usr/bin/time`).
+No single run took more than 13 minutes. On a 2-core machine the same work
+comes to about 55 minutes. By bench, from the run folders' times (wall time of
+each run, with 9 runs on 8 cores, so they add up to more than the CPU time):
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| agreement | 4 | 60.7 | 15.2 |
-| offset | 30 | 57.9 | 1.9 |
-| overload | 4 | 35.8 | 8.9 |
-| loop | 4 | 33.6 | 8.4 |
-| carrier_loop | 4 | 28.5 | 7.1 |
-| model | 4 | 28.5 | 7.1 |
-| tone | 1 | 22.0 | 22.0 |
-| overload_dc | 4 | 19.4 | 4.9 |
-| efficiency | 4 | 11.7 | 2.9 |
-| the rest | 55 | 16.2 | 3.4 |
+| agreement | 4 | 29.5 | 7.8 |
+| offset | 30 | 20.8 | 0.9 |
+| overload | 4 | 16.9 | 4.3 |
+| loop | 4 | 16.2 | 4.2 |
+| model | 4 | 14.6 | 4.8 |
+| tone | 1 | 12.8 | 12.8 |
+| overload_dc | 4 | 8.7 | 2.3 |
+| efficiency | 4 | 5.1 | 1.5 |
+| carrier_loop | 4 | 4.6 | 1.3 |
+| the rest | 46 | 9.0 | 2.3 |
 
-The tone's one run also passed 20 minutes of wall time under that load.
+An earlier run at commit f14b198, before the offset, carrier-loop and step
+benches were shortened, took 42 min 0 s and 303 minutes by the same count of
+run-folder times. The design notes give each shortened bench's check against
+its longer form.
 
 ## Sign-off
 
@@ -285,11 +292,11 @@ benches against the locked limits in `signoff/clusterd.limits.toml` and the
 project's own rows in `signoff/clusterd.toml`. Only a last line of SIGNOFF
 PASS is signed off. A failing row listed in `signoff/pending` gives SIGNOFF
 OPEN, which CI accepts, and a SIGNOFF FAIL or ERROR fails CI. At commit
-44567fd every locked row was met, the drawn core's configuration ended with
-SIGNOFF PASS, and the amplifier's with SIGNOFF OPEN on its two own
-low-frequency overload rows. `signoff/pending` also holds the stretch THD+N,
-the bridge's gate-to-channel voltage at 5.5 V, and the shutdown state and
-short-circuit protection that are not built yet.
+753f7cd every locked and own row was met and both configurations ended with
+SIGNOFF PASS. `signoff/pending` holds the stretch THD+N, the bridge's
+gate-to-channel voltage at 5.5 V, the second DC state that the integrator
+clamps allow, and the shutdown state and short-circuit protection that are
+not built yet.
 
 ## Pins of clusterd
 
