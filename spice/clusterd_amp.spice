@@ -19,11 +19,12 @@ xvcm vcm_ref vcm ib_vcmb vdd vss vcm_buffer
 * loop filter
 * The bridge outputs return crossed (fbn to side a), because the modulator
 * below drives outp from the comparator that sees int2n.
-xint1 inp inn fbn fbp int1p int1n vcm vcm_ref unmute_hv en_loop_hv ib_ota1 clamp_high1 clamp_low1 vdd vss integrator1
-xint2 int1p int1n int2p int2n vcm_ref en_loop_hv ib_ota2 clamp_high2 clamp_low2 vdd vss integrator2
+xint1 inp inn fbn fbp int1p int1n vcm vcm_ref unmute_hv en_loop_hv ib_ota1 clamp_high1 clamp_low1 block_high block_low vdd vss integrator1
+xint2 int1p int1n int2p int2n vcm_ref en_loop_hv ib_ota2 clamp_high2 clamp_low2 block_high block_low vdd vss integrator2
 
-* clamp levels, int1 at vdd/2 +/- 0.14 vdd and int2 at vdd/2 +/- 0.155 vdd, off with en_bias low
-xclamps ib_clamp en_bias_hv clamp_high1 clamp_low1 clamp_high2 clamp_low2 vdd vss clamp_reference
+* clamp levels, int1 at vdd/2 +/- 0.14 vdd and int2 at vdd/2 +/- 0.155 vdd, off with en_bias low;
+* the blockers' gates sit at vdd/2 +/- 0.35 vdd
+xclamps ib_clamp en_bias_hv clamp_high1 clamp_low1 clamp_high2 clamp_low2 block_high block_low vdd vss clamp_reference
 
 * modulator core
 xmod clk_hv int2p int2n cmpa cmpb vcm_ref ib_car ib_cmpa ib_cmpb vdd vss modulator
@@ -53,6 +54,8 @@ cw_clamp_high1 clamp_high1 vss 50f
 cw_clamp_low1 clamp_low1 vss 50f
 cw_clamp_high2 clamp_high2 vss 50f
 cw_clamp_low2 clamp_low2 vss 50f
+cw_block_high block_high vss 50f
+cw_block_low block_low vss 50f
 cw_cmpa cmpa vss 50f
 cw_cmpb cmpb vss 50f
 cw_gpp gpp vss 300f

@@ -132,7 +132,7 @@ cwire_outn outn vss 0.35p
 
 .ends
 
-.subckt integrator1 inp inn fba fbb outp outn vcm vcm_ref unmute en ib clamp_high clamp_low vdd vss
+.subckt integrator1 inp inn fba fbb outp outn vcm vcm_ref unmute en ib clamp_high clamp_low block_high block_low vdd vss
 xnetwork inp inn fba fbb outp outn suma sumb vcm unmute vdd vss integrator1_network
 xota suma sumb outp outn vcm_ref en ib vdd vss ota1
 
@@ -140,5 +140,5 @@ xota suma sumb outp outn vcm_ref en ib vdd vss ota1
 * The clamp current then stands in for the input's excess, so ota1 stays linear while an
 * output is held. A clamp to a fixed level would leave the summing node free: without clamps
 * the overload_dc bench at ss_hot moved ota1's summing nodes 1.4 V off vcm_ref.
-xclamp outn suma outp sumb clamp_high clamp_low vdd vss integrator1_clamp
+xclamp outn suma outp sumb clamp_high clamp_low block_high block_low vdd vss integrator1_clamp
 .ends

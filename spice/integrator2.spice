@@ -68,10 +68,10 @@ cwire_outn outn vss 0.26p
 
 .ends
 
-.subckt integrator2 inp inn outp outn vcm_ref en ib clamp_high clamp_low vdd vss
+.subckt integrator2 inp inn outp outn vcm_ref en ib clamp_high clamp_low block_high block_low vdd vss
 xnetwork inp inn outp outn suma sumb vss integrator2_network
 xota suma sumb outp outn vcm_ref en ib vdd vss ota2
 
 * output clamps past the carrier's peaks, each returned to its own summing node
-xclamp outn suma outp sumb clamp_high clamp_low vdd vss integrator2_clamp
+xclamp outn suma outp sumb clamp_high clamp_low block_high block_low vdd vss integrator2_clamp
 .ends

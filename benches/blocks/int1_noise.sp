@@ -28,8 +28,9 @@ efbp fbb vcm vol='0.5 * (v(drive) + v(servo))'
 efbn fba vcm vol='-0.5 * (v(drive) + v(servo))'
 
 * integrator1, its clamps held off
-* At idle the clamps carry a few pA, whose shot noise is far below the resistors'.
-xint1 inp inn fba fbb int1p int1n vcm vcm_ref unmute en ib vdd vss vdd vss integrator1
+* During the 0.25 W tone the clamps carry at most about 0.2 nA (ss_hot), whose shot noise is
+* far below the resistors'.
+xint1 inp inn fba fbb int1p int1n vcm vcm_ref unmute en ib vdd vss vdd vss vdd vss integrator1
 
 * A copy of the mute switch carries 10 uA a side to give its on-resistance.
 xswitch vcm vcm swp swn vcm unmute vdd vss mute_switch

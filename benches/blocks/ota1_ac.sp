@@ -41,7 +41,7 @@ xota1 ota_inp ota_inn out1p out1n vcm_ref en ib1 ota_vdd vss ota1
 
 * Load the outputs with integrator2 and the comparator inputs
 * Its clamps are held off, as they are at every level the open-loop sweep reaches.
-xint2 out1p out1n out2p out2n vcm_ref en ib2 vdd vss vdd vss integrator2
+xint2 out1p out1n out2p out2n vcm_ref en ib2 vdd vss vdd vss vdd vss integrator2
 ccmpp out2p vss 0.3p
 ccmpn out2n vss 0.3p
 

@@ -24,10 +24,14 @@ rzc ib_zc 0 100k
 rsrcp inp vcm 100
 rsrcn inn vcm 100
 
-* both integrators, unmuted and enabled, their clamps held off as they are at idle
-xint1 inp inn fba fbb int1p int1n vcm vcm_ref vdd vdd ib_ota1 vdd 0 vdd 0 integrator1
-xint2 int1p int1n int2p int2n vcm_ref vdd ib_ota2 vdd 0 vdd 0 integrator2
-rclamp ib_clamp 0 100k
+* both integrators, unmuted and enabled
+* The clamp reference loads the bias as in the amplifier, and the clamps are held off. With
+* their gates on the reference, the operating point failed in 3 of 30 samples and fell back to
+* a transient one; where it converged the clamps carried under 20 pA and moved the figure by
+* under 0.001 dB.
+xint1 inp inn fba fbb int1p int1n vcm vcm_ref vdd vdd ib_ota1 vdd 0 vdd 0 vdd 0 integrator1
+xint2 int1p int1n int2p int2n vcm_ref vdd ib_ota2 vdd 0 vdd 0 vdd 0 integrator2
+xclamps ib_clamp vdd clamp_high1 clamp_low1 clamp_high2 clamp_low2 block_high block_low vdd 0 clamp_reference
 ccmpp int2p 0 0.3p
 ccmpn int2n 0 0.3p
 
