@@ -592,12 +592,6 @@ notes with their figures.
   channel while it carries the freewheeling load current in reverse, against
   the kit's 5.5 V (``dead_time`` bench at the crossings). Keep vdd at or below
   5.4 V where that margin matters.
-* The integrator clamps give the loop filter a second DC state, with an
-  integrator's outputs and summing nodes near vdd and its PMOS clamps on,
-  which the DC operating point of the ``ota1_psrr`` bench finds at ff_cold
-  when the clamps are connected. No whole-amplifier run from power-up has
-  entered it, but none shows that it cannot (``signoff/pending``,
-  clamp_false_state).
 * After a full-range DC input is released, the output leaves 19.5 mV below
   500 Hz at ss_hot against an ideal release (``overload_dc`` bench), close to
   the 20 mV that the design holds itself to. The speaker's own current decay

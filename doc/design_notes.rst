@@ -953,7 +953,20 @@ rose from 1.337 to 1.368 mA at tt (``idle`` bench). After one clipping
 ss_hot, ss_cold and ff_cold, against 0.49 to 24.9 mV before, and the
 recovery 19 to 28 us (``overload`` bench at each corner). The 0.25 W tone is
 unchanged: ``make thd`` gives 0.0200 % at tt and 0.0265 % at ss_hot, against
-0.0203 and 0.0267 % without the clamps.
+0.0203 and 0.0267 % without the clamps. That run had the clamps before their
+blockers were added (next entries); the blockers sit in series with the
+clamps and carry only their current, which at the tone's peak at ss_hot is
+0.13 to 0.22 nA for the first integrator and 0.16 nA for the second (scratch
+run of the tone to its first peak with the clamp currents saved).
+
+Two earlier clamp designs were run at ss_hot first. Levels made from the bias
+current through a res_high_po string rose with the resistors at ss_hot, where
+the carrier is smallest, so the second integrator was held at 0.95 V against a
+0.445 V carrier peak, and the DC release read 48.9 mV (with the speaker's
+decay, next entry). Levels at vdd/2 +/- 0.11 vdd for the second integrator
+read 37.6 mV, but at the tone's peak a second-integrator clamp then carried
+13 to 26 nA into ota2's summing node. The built levels follow vdd, and the
+second integrator's clamps are twice the replica's length.
 
 Overdrive measure counted the speaker's own decay
 -------------------------------------------------
@@ -986,8 +999,12 @@ level, so the bench now holds the clamps off, as ``ota1_ac`` and
 ``int1_noise`` do. Over the 30 samples at tt it reads 82.1 dB at least
 (``signoff sim signoff/clusterd.toml ota1_psrr --corner tt --samples 30``);
 the figures differ from the 79.8 dB before the clamps because the added
-devices change each seed's draws. The second state is a hazard of the
-circuit that no whole-amplifier transient has entered, and it stands in
-``signoff/pending`` (clamp_false_state) until a bench shows that the
-amplifier cannot reach it from power-up or the clamps are changed so that it
-cannot exist.
+devices change each seed's draws. The second state came from the PMOS clamps, which lifted both summing nodes
+with the outputs and held ota1's input pair off. Each PMOS clamp now has an
+NMOS in series whose gate sits at vdd/2 + 0.35 vdd, and each NMOS clamp a
+PMOS whose gate sits at vdd/2 - 0.35 vdd, so a clamp cannot pull its summing
+node more than about 0.5 V past vcm. With the clamps connected to their
+reference, the bench's operating point then came out normal in all eight
+mismatch samples at ff_cold and at ss_cold (scratch runs, every integrator
+output within 60 mV of vcm_ref, 79.8 to 113 dB). The bench still holds the
+clamps off, as they are at idle.

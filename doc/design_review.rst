@@ -260,8 +260,8 @@ record. Cases 20 to 29 came of it. The three power-stage cases (20, 24 and
        Both integrators wound up to their rails, so each output is now
        clamped into its own summing node past its level, and the DC input's
        low-frequency error is taken against an ideal release across a copy of
-       the speaker (design notes). The clamps add a second DC state, which
-       stands in ``signoff/pending`` (clamp_false_state).
+       the speaker (design notes). A blocker in series with each clamp
+       removes the second DC state that the clamps first allowed.
      - ``overload`` and ``overload_dc`` rows at every corner;
        ``tests/test_overload.py``
    * - 24

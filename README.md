@@ -89,6 +89,8 @@ the ideal output's envelope (20 mV of idle for the DC input). Each
 integrator output is clamped into its own summing node once it passes its
 level (vdd/2 +/- 0.14 vdd for the first, vdd/2 +/- 0.155 vdd for the second,
 just past the carrier's peaks), so neither integrator winds up to its rail.
+A blocker in series with each clamp keeps a clamp from pulling its summing
+node more than about 0.5 V past vcm.
 The low-frequency figure after the DC input is taken against an ideal release
 to zero across a copy of the speaker, because the speaker's own L/R decay of
 5 us alone reads 24 to 31 mV through the 500 Hz filter; the figure with that
@@ -114,9 +116,8 @@ as 77,807 um2 (modulator.area_um2).
 
 The layout plot is made by `make layout-png`. Everything that is not met or
 not built stands in `signoff/pending` with its reason: the stretch THD+N of
-0.01 %, the bridge's gate-to-channel voltage at 5.5 V, the second DC state
-that the integrator clamps allow, the shutdown state and the short-circuit
-protection.
+0.01 %, the bridge's gate-to-channel voltage at 5.5 V, the shutdown state and
+the short-circuit protection.
 
 The model's PSRR is set by the first integrator's supply conversion, which
 the model takes from the `ota1_psrr` bench at 3 sigma over 30 fixed-seed
@@ -294,9 +295,8 @@ PASS is signed off. A failing row listed in `signoff/pending` gives SIGNOFF
 OPEN, which CI accepts, and a SIGNOFF FAIL or ERROR fails CI. At commit
 753f7cd every locked and own row was met and both configurations ended with
 SIGNOFF PASS. `signoff/pending` holds the stretch THD+N, the bridge's
-gate-to-channel voltage at 5.5 V, the second DC state that the integrator
-clamps allow, and the shutdown state and short-circuit protection that are
-not built yet.
+gate-to-channel voltage at 5.5 V, and the shutdown state and short-circuit
+protection that are not built yet.
 
 ## Pins of clusterd
 
