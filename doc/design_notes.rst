@@ -1008,3 +1008,15 @@ reference, the bench's operating point then came out normal in all eight
 mismatch samples at ff_cold and at ss_cold (scratch runs, every integrator
 output within 60 mV of vcm_ref, 79.8 to 113 dB). The bench still holds the
 clamps off, as they are at idle.
+
+Blockers cost the overdrive row its margin
+------------------------------------------
+With the blockers in place, the clean-clone CI run at commit f10de80 read the
+DC release's low-frequency error as 16.5, 20.09, 17.9 and 13.2 mV at tt,
+ss_hot, ss_cold and ff_cold, against 16.1, 19.5, 16.6 and 12.6 mV without
+them, so the own row overdrive_lowfreq is missed at ss_hot by 0.09 mV. The
+blockers stay, because without them the clamps allowed a second DC state,
+and the row stands in ``signoff/pending`` with its figure. Getting clearly
+under 20 mV needs a clamp with a dead zone (a sense device and a current
+mirror), so that the first integrator can be held at a lower level without
+leaking into the summing node during the tone. That clamp is not built.
