@@ -143,7 +143,7 @@ Electrical characteristics
 Each figure names the bench that made it, at the corner of its column. The
 ``model`` rows come from the loop model, which takes its parameters from
 block benches at the same corner. Figures without a make target come from
-the CI run of ``bash .ci/run`` at commit 753f7cd, and ``signoff sim signoff/clusterd.toml BENCH --corner CORNER``
+the CI run of ``bash .ci/run`` at commit fe6b5b1, and ``signoff sim signoff/clusterd.toml BENCH --corner CORNER``
 repeats any of them.
 
 .. list-table::
@@ -166,17 +166,17 @@ repeats any of them.
      - ``tone``, clusterd from power-up, extracted core
    * - Closed-loop gain (V/V)
      - 3.92 to 4.08
-     - 3.999
-     - 3.983
-     - 3.989
-     - 4.005
+     - 4.002
+     - 3.979
+     - 3.993
+     - 3.984
      - ``loop``, clusterd from power-up, extracted core
    * - Switching frequency (kHz)
      - 396 to 404
-     - 399.9
      - 400.0
+     - 399.8
      - 400.0
-     - 400.0
+     - 400.1
      - ``loop``, extracted core
    * - Efficiency, 2 V DC across the load (%)
      - at least 80
@@ -187,7 +187,7 @@ repeats any of them.
      - ``efficiency``, extracted core
    * - Idle supply current at 5 V (mA)
      - at most 3.5
-     - 1.37
+     - 1.36
      -
      -
      -
@@ -217,8 +217,8 @@ repeats any of them.
      - at least 65
      - 77.9
      - 75.6
-     - 70.4
-     - 73.7
+     - 73.2
+     - 72.0
      - ``model``, set by the ``ota1_psrr`` conversion
    * - PSRR, 1 kHz, 200 mVpp, 3 sigma of 10 samples (dB)
      -
@@ -236,10 +236,10 @@ repeats any of them.
      - ``model``, estimate from .noise
    * - Model against transistors, 100 mV step (% RMS)
      - at most 3
-     - 0.68
-     - 0.53
-     - 0.73
-     - 0.74
+     - 0.65
+     - 0.60
+     - 0.67
+     - 0.55
      - ``agreement``, extracted core
    * - int1 OTA phase margin (deg)
      - at least 55
@@ -267,7 +267,7 @@ repeats any of them.
      - 74.1
      - 76.0
      - 77.1
-     - 72.0
+     - 71.9
      - ``stability``, schematic
    * - vcm buffer phase margin (deg)
      - at least 55
@@ -313,32 +313,32 @@ repeats any of them.
      - ``model``
    * - Recovery after a clipping tone (us)
      - at most 1000
-     - 23.0
+     - 23.2
      - 28.2
-     - 26.9
-     - 19.0
+     - 25.8
+     - 19.1
      - ``overload``, extracted core
    * - Output below 500 Hz after it (mV)
      - at most 20
-     - 2.28
+     - 2.29
      - 6.49
-     - 5.21
-     - 0.95
+     - 5.52
+     - 1.00
      - ``overload``, extracted core
    * - Recovery after a full-range DC input (us)
      - at most 1000
-     - 29.8
+     - 30.0
      - 39.0
-     - 36.2
-     - 33.1
+     - 36.3
+     - 32.6
      - ``overload_dc``, extracted core
    * - Output below 500 Hz after it (mV)
      - at most 20
-     - 16.1
-     - 19.5
-     - 16.6
-     - 12.6
-     - ``overload_dc``, extracted core, against an ideal release
+     - 16.5
+     - 20.1
+     - 17.9
+     - 13.2
+     - ``overload_dc``, extracted core, against an ideal release, missed at ss_hot
    * - Output with en_bias low (mV)
      - at most 10
      - 0.0003
@@ -571,7 +571,7 @@ Figures that follow
         - 90.3 % at 0.5 W DC, tt
       * - Quiescent current
         - 3.1 mA
-        - 1.37 mA at 5 V, tt
+        - 1.36 mA at 5 V, tt
       * - Idle noise, A-weighted
         - about 35 uV
         - 22.5 uV at tt (estimate from .noise)
@@ -592,8 +592,8 @@ notes with their figures.
   channel while it carries the freewheeling load current in reverse, against
   the kit's 5.5 V (``dead_time`` bench at the crossings). Keep vdd at or below
   5.4 V where that margin matters.
-* After a full-range DC input is released, the output leaves 19.5 mV below
-  500 Hz at ss_hot against an ideal release (``overload_dc`` bench), close to
+* After a full-range DC input is released, the output leaves 20.1 mV below
+  500 Hz at ss_hot against an ideal release (``overload_dc`` bench), just over
   the 20 mV that the design holds itself to. The speaker's own current decay
   adds about 25 mV more, which no amplifier removes.
 * THD+N misses the stretch goal of 0.01 % at every corner (0.0151 to

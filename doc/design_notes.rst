@@ -951,7 +951,9 @@ draws 10 uA at 5 V and is switched off with en_bias, and the idle current
 rose from 1.337 to 1.368 mA at tt (``idle`` bench). After one clipping
 5 kHz period the output below 500 Hz is now 2.3, 6.5, 5.2 and 0.95 mV at tt,
 ss_hot, ss_cold and ff_cold, against 0.49 to 24.9 mV before, and the
-recovery 19 to 28 us (``overload`` bench at each corner). The 0.25 W tone is
+recovery 19 to 28 us (``overload`` bench at each corner, before the blockers
+of the entries below were added; 2.3, 6.5, 5.5 and 1.0 mV with them in the CI
+run at commit f10de80). The 0.25 W tone is
 unchanged: ``make thd`` gives 0.0200 % at tt and 0.0265 % at ss_hot, against
 0.0203 and 0.0267 % without the clamps. That run had the clamps before their
 blockers were added (next entries); the blockers sit in series with the

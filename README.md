@@ -34,8 +34,7 @@ one behind it.
 ## Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone
-(commit 753f7cd, 8 cores; the commits after it change only the documents and
-the records in `results/`), which runs `signoff run` on
+(commit fe6b5b1, 8 cores; the commits after it change only the documents), which runs `signoff run` on
 `signoff/clusterd.toml` and `signoff/modulator.toml` side by side.
 `signoff sim signoff/clusterd.toml BENCH --corner CORNER` repeats any one of
 them. The modulator core (carrier and both comparators) is drawn, and every
@@ -45,36 +44,38 @@ are mixed: schematic blocks around the extracted core. The tone and loop
 benches run clusterd, with its sequencer in Icarus, from the supply ramp. The
 stability and ota1_psrr rows are schematic alone, and the model rows come
 from the loop model (`model/`), which runs the block benches that give its
-parameters at the same corner. In that run both configurations, the
-amplifier's and the drawn core's, ended with SIGNOFF PASS.
+parameters at the same corner. In that run the amplifier's configuration
+ended with SIGNOFF OPEN, because the own row of the DC overdrive's
+low-frequency error is missed by 0.09 mV at ss_hot (it stands in
+`signoff/pending`), and the drawn core's with SIGNOFF PASS.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
 | Output power at 1 kHz (mW) | at least 240 | 248.4 | | | | tone, clusterd from power-up | extracted core |
-| Closed-loop gain (V/V) | 3.92 to 4.08 | 3.999 | 3.983 | 3.989 | 4.005 | loop, clusterd from power-up | extracted core |
-| Switching frequency (kHz) | 396 to 404 | 399.9 | 400.0 | 400.0 | 400.0 | loop, clusterd from power-up | extracted core |
+| Closed-loop gain (V/V) | 3.92 to 4.08 | 4.002 | 3.979 | 3.993 | 3.984 | loop, clusterd from power-up | extracted core |
+| Switching frequency (kHz) | 396 to 404 | 400.0 | 399.8 | 400.0 | 400.1 | loop, clusterd from power-up | extracted core |
 | Efficiency at 2 V DC (%) | at least 80 | 90.3 | 87.2 | 91.3 | 92.1 | efficiency | extracted core |
-| Idle supply current (mA) | at most 3.5 | 1.37 | | | | idle | extracted core |
+| Idle supply current (mA) | at most 3.5 | 1.36 | | | | idle | extracted core |
 | Output offset, 3 sigma of 30 samples (mV) | at most 25 | 11.7 | | | | offset | extracted core |
 | THD+N, 1 kHz, 0.25 W, 200 mVpp ripple (%) | at most 0.05 | 0.0192 | 0.0248 | 0.0229 | 0.0151 | model | model |
-| PSRR at 1 kHz, 200 mVpp, 3 sigma (dB) | at least 65 | 77.9 | 75.6 | 70.4 | 73.7 | model (the ota1_psrr conversion) | model |
+| PSRR at 1 kHz, 200 mVpp, 3 sigma (dB) | at least 65 | 77.9 | 75.6 | 73.2 | 72.0 | model (the ota1_psrr conversion) | model |
 | ota1 supply rejection, each of 30 samples (dB, own row) | at least 65 | 82.1 | | | | ota1_psrr | schematic |
-| Model against transistors, 100 mV step (% RMS) | at most 3 | 0.68 | 0.53 | 0.73 | 0.74 | agreement | model and extracted core |
+| Model against transistors, 100 mV step (% RMS) | at most 3 | 0.65 | 0.60 | 0.67 | 0.55 | agreement | model and extracted core |
 | Outer-loop phase margin (deg, own row) | at least 55 | 62.2 | 63.7 | 63.1 | 58.5 | model | model |
 | THD+N, stretch (%) | at most 0.01 | 0.0192 | 0.0248 | 0.0229 | 0.0151 | model | model, missed |
 | Idle noise, A-weighted, stretch (uV) | at most 40 | 22.5 | 28.2 | 20.6 | 18.4 | model | estimate from .noise |
 | int1 phase margin (deg) | at least 55 | 83.2 | 83.0 | 97.0 | 83.2 | stability | schematic |
 | int2 phase margin (deg) | at least 55 | 89.6 | 89.6 | 97.2 | 89.4 | stability | schematic |
 | int1 CMFB phase margin (deg) | at least 55 | 78.2 | 79.6 | 80.7 | 76.8 | stability | schematic |
-| int2 CMFB phase margin (deg) | at least 55 | 74.1 | 76.0 | 77.1 | 72.0 | stability | schematic |
+| int2 CMFB phase margin (deg) | at least 55 | 74.1 | 76.0 | 77.1 | 71.9 | stability | schematic |
 | vcm buffer phase margin (deg) | at least 55 | 84.0 | 85.3 | 84.6 | 82.7 | stability | schematic |
 | Carrier centring phase margin (deg) | at least 55 | 66.1 | 68.2 | 62.8 | 65.1 | carrier_loop | extracted core |
 | Carrier start from en_bias (us) | at most 20 | 13.5 | 18.5 | 13.5 | 11.0 | startup | extracted core |
 | Output with en_bias low (mV, own row) | at most 10 | 0.0003 | 0.0004 | 0.0003 | 0.0004 | enable_guard | extracted core |
-| Recovery after a clipping tone (us, own row) | at most 1000 | 23.0 | 28.2 | 26.9 | 19.0 | overload | extracted core |
-| Output below 500 Hz after it (mV, own row) | at most 20 | 2.28 | 6.49 | 5.21 | 0.95 | overload | extracted core |
-| Recovery after a full-range DC input (us, own row) | at most 1000 | 29.8 | 39.0 | 36.2 | 33.1 | overload_dc | extracted core |
-| Output below 500 Hz after it (mV, own row) | at most 20 | 16.1 | 19.5 | 16.6 | 12.6 | overload_dc | extracted core, against an ideal release |
+| Recovery after a clipping tone (us, own row) | at most 1000 | 23.2 | 28.2 | 25.8 | 19.1 | overload | extracted core |
+| Output below 500 Hz after it (mV, own row) | at most 20 | 2.29 | 6.49 | 5.52 | 1.00 | overload | extracted core |
+| Recovery after a full-range DC input (us, own row) | at most 1000 | 30.0 | 39.0 | 36.3 | 32.6 | overload_dc | extracted core |
+| Output below 500 Hz after it (mV, own row) | at most 20 | 16.5 | 20.1 | 17.9 | 13.2 | overload_dc | extracted core, against an ideal release, missed |
 | Sequencer testbench failures | 0 | 0 | | | | seq_bench | RTL in Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | seq_reset | RTL in Icarus |
 | Sequencer routing violations | 0 | 0 | | | | seq_flow | sky130hd, stock flow |
@@ -94,7 +95,7 @@ node more than about 0.5 V past vcm.
 The low-frequency figure after the DC input is taken against an ideal release
 to zero across a copy of the speaker, because the speaker's own L/R decay of
 5 us alone reads 24 to 31 mV through the 500 Hz filter; the figure with that
-decay is printed beside it (`lowfreq_with_load_mv`, 41 to 43 mV).
+decay is printed beside it (`lowfreq_with_load_mv`, 42.7 to 43.8 mV).
 
 The offset is the average of the differential output over four periods at
 idle, less the part that the first integrator's capacitor change over the same
@@ -116,8 +117,9 @@ as 77,807 um2 (modulator.area_um2).
 
 The layout plot is made by `make layout-png`. Everything that is not met or
 not built stands in `signoff/pending` with its reason: the stretch THD+N of
-0.01 %, the bridge's gate-to-channel voltage at 5.5 V, the shutdown state and
-the short-circuit protection.
+0.01 %, the low-frequency error after a full-range DC input at ss_hot, the
+bridge's gate-to-channel voltage at 5.5 V, the shutdown state and the
+short-circuit protection.
 
 The model's PSRR is set by the first integrator's supply conversion, which
 the model takes from the `ota1_psrr` bench at 3 sigma over 30 fixed-seed
@@ -147,8 +149,8 @@ failures too.
 | `make loop-gain` | the switching loop's gain by injection at tt, ss_hot and ff_cold, at idle and with 0.5 V DC | `results/loop_gain.txt` |
 | `make block-NAME` | one block bench at four corners | `results/blocks/` |
 
-The record of `make thd` comes from today's circuit, with the integrator
-clamps. The records of `make model`, `make agreement`, `make thd-agreement`,
+The record of `make thd` comes from today's circuit with the integrator
+clamps, before the blockers in series with them were added. The records of `make model`, `make agreement`, `make thd-agreement`,
 `make modulator-study`, `make curves` and `make loop-gain` come from the
 circuit with R2 at four units, before the clamps were added; the model has no
 clamps, and CI reruns the model and the agreement on today's circuit. The
@@ -177,8 +179,8 @@ Figures of the recorded runs:
   `results/model.txt`.
 - THD at 1 kHz and 0.25 W on transistors (`make thd`, speaker current, 2 ns
   step, one period after 0.1 ms, no ripple): THD+N 0.0200 % at tt and
-  0.0265 % at ss_hot with the integrator clamps, against 0.0203 and 0.0267 %
-  without them, odd harmonics -77 to -104 dBc from H3 to H19. Before the
+  0.0265 % at ss_hot with the integrator clamps (before their blockers were
+  added), against 0.0203 and 0.0267 % without them, odd harmonics -77 to -104 dBc from H3 to H19. Before the
   outer-loop change it was 0.018 and 0.024 %; the design notes record the
   trade.
 - Loop model (`make model`): THD+N at 1 kHz and 0.25 W with 200 mVpp of
@@ -262,24 +264,24 @@ items and runs `signoff run` on each configuration in `signoff/` side by side,
 the amplifier's on every core (`nproc`).
 
 On this machine (8 cores), with `HOME` an empty folder, a clean-clone run at
-commit 753f7cd exited 0 in 20 min 5 s and used 110 CPU-minutes (user and
+commit fe6b5b1 exited 0 in 16 min 33 s and used 116 CPU-minutes (user and
 system time of `.ci/run` and every process under it, from `/usr/bin/time`).
-No single run took more than 13 minutes. On a 2-core machine the same work
-comes to about 55 minutes. By bench, from the run folders' times (wall time of
+No single run took more than 10 minutes. On a 2-core machine the same work
+comes to about an hour. By bench, from the run folders' times (wall time of
 each run, with 9 runs on 8 cores, so they add up to more than the CPU time):
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| agreement | 4 | 29.5 | 7.8 |
-| offset | 30 | 20.8 | 0.9 |
-| overload | 4 | 16.9 | 4.3 |
-| loop | 4 | 16.2 | 4.2 |
-| model | 4 | 14.6 | 4.8 |
-| tone | 1 | 12.8 | 12.8 |
-| overload_dc | 4 | 8.7 | 2.3 |
-| efficiency | 4 | 5.1 | 1.5 |
-| carrier_loop | 4 | 4.6 | 1.3 |
-| the rest | 46 | 9.0 | 2.3 |
+| agreement | 4 | 23.7 | 6.3 |
+| overload | 4 | 16.6 | 4.2 |
+| offset | 30 | 15.2 | 0.6 |
+| model | 4 | 15.0 | 5.8 |
+| loop | 4 | 14.6 | 3.7 |
+| tone | 1 | 9.3 | 9.3 |
+| overload_dc | 4 | 9.2 | 2.4 |
+| efficiency | 4 | 4.4 | 1.1 |
+| carrier_loop | 4 | 3.2 | 0.9 |
+| the rest | 46 | 7.6 | 1.7 |
 
 An earlier run at commit f14b198, before the offset, carrier-loop and step
 benches were shortened, took 42 min 0 s and 303 minutes by the same count of
@@ -293,10 +295,12 @@ benches against the locked limits in `signoff/clusterd.limits.toml` and the
 project's own rows in `signoff/clusterd.toml`. Only a last line of SIGNOFF
 PASS is signed off. A failing row listed in `signoff/pending` gives SIGNOFF
 OPEN, which CI accepts, and a SIGNOFF FAIL or ERROR fails CI. At commit
-753f7cd every locked and own row was met and both configurations ended with
-SIGNOFF PASS. `signoff/pending` holds the stretch THD+N, the bridge's
-gate-to-channel voltage at 5.5 V, and the shutdown state and short-circuit
-protection that are not built yet.
+fe6b5b1 every locked row was met, the drawn core's configuration ended with
+SIGNOFF PASS, and the amplifier's with SIGNOFF OPEN on its own row of the DC
+overdrive's low-frequency error (20.09 mV at ss_hot against 20 mV).
+`signoff/pending` also holds the stretch THD+N, the bridge's gate-to-channel
+voltage at 5.5 V, and the shutdown state and short-circuit protection that are
+not built yet.
 
 ## Pins of clusterd
 
