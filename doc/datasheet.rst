@@ -597,7 +597,7 @@ notes with their figures.
   the 20 mV that the design holds itself to. The speaker's own current decay
   adds about 25 mV more, which no amplifier removes.
 * THD+N misses the stretch goal of 0.01 % at every corner (0.0151 to
-  0.0249 %, model), because the second integrator's ripple intermodulates
+  0.0248 %, model), because the second integrator's ripple intermodulates
   with the 400 kHz carrier (``make modulator-study``).
 * PSRR is a model figure set entirely by the first integrator's supply
   conversion at 3 sigma, which the model takes from the ``ota1_psrr`` bench;
